@@ -1,0 +1,145 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  Plan review findings and the runs that cover them
+.. ----------------------------------------------------------------------
+
+=========================
+CICAR plan review results
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed before design work. Each finding below was worked as a
+concrete failing case, fixed in the plan, and tied to the run that covers it.
+The figure column gives the result of that run where it has been made.
+
+.. list-table:: Findings of the plan review
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - 1
+     - A step latch armed on the edge that ends evaluation copied the
+       previous group's decision. Code 100 read 112.
+     - serious
+     - ARM_g is LATCH gated by a step select that changes while CLK is low.
+     - dc_levels and sine (latch_strays, edges of every step latch outside
+       its own arm window or the clear)
+     - FIGURE_1
+   * - 2
+     - Presets of the next group switched during a near-tie decision and
+       pushed it to the lower code.
+     - serious
+     - A done gate per group applies CUR_(g+1) once all three latches of
+       group g have decided, or at F_g.
+     - settle near-tie cases (near_tie_errors), dc_levels
+     - FIGURE_2
+   * - 3
+     - 4 Cu capacitors drawn as one instance lose their 4:1 ratio at the cap
+       corners.
+     - serious
+     - Every capacitor is built from unit instances of one W and L. The
+       bridge matches a unit in area and perimeter ratio.
+     - dc_levels at ss and ff
+     - FIGURE_3
+   * - 4
+     - The correction range falls short at ss with an undegenerated aux pair.
+     - serious
+     - Degenerated aux pair whose full tail sets the range.
+     - range at every corner (schematic slice)
+     - FIGURE_4
+   * - 5
+     - Calibration cannot cover its range within 128 decisions.
+     - serious
+     - Larger step at reset, small share of the integrator swing.
+     - calibration (offset_mv, decisions_20mv)
+     - FIGURE_5
+   * - 6
+     - A calibration latch left metastable draws crowbar current in
+       power-down.
+     - moderate
+     - The cleared latch state is static. RST_N and EN low clear the cal
+       latches, which opens the packet switches.
+     - powerdown (idd_ua)
+     - FIGURE_6
+   * - 7
+     - The correction walks while the bias starts.
+     - moderate
+     - Packets stay blocked until a bias-good count.
+     - logic testbench, wakeup
+     - FIGURE_7
+   * - 8
+     - EN, reset and READY mode changes gave a bad DVALID code and an early
+       READY.
+     - moderate
+     - EN goes to control only. Control ends the frame without DVALID and
+       READY waits for 128 calibration decisions after RST_N.
+     - logic testbench
+     - FIGURE_8
+   * - 9
+     - The settle bench missed the worst step.
+     - moderate
+     - Cases at 63.5, 128.5 and 192.5 LSB and the state-1 case.
+     - settle
+     - FIGURE_9
+   * - 10
+     - State 1 was overdrawn by a sampling edge that passed control.
+     - moderate
+     - SAMPLE, LATCH and ARM are formed from CLK in the clock gate.
+     - settle state-1 case, dc_levels codes 63, 64, 127, 128, 191, 192
+     - FIGURE_10
+   * - 11
+     - CI time past its aim.
+     - moderate
+     - The converter rate is measured first and sets the bench limits.
+     - simulation rate in the README
+     - FIGURE_11
+   * - 12
+     - A planted settling fault in one switch cell was not caught.
+     - moderate
+     - The fault is planted in the buffer of step latch (2, a).
+     - not built yet (planted faults are listed as pending)
+     - none
+
+2. Second review
+================
+
+A second reading of the plan and the specification gave three more cases.
+Nothing was simulated for them when they were raised.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 34 30 16 16
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - A latch still undecided at F_g kept its capacitor at the preset, so the
+       three C-nets converted on different DAC codes (code 85 for an input
+       near 127.5).
+     - At F_g a clear latch counts as decided 0. The done gate removes the
+       preset once step g is over (PASTN input) and the code counts only D1.
+     - settle near-tie cases, logic testbench
+     - FIGURE_R1
+   * - R2
+     - After a long power-down READY rose although the held correction had
+       leaked away.
+     - Control counts the power-down in CLK cycles. Past 100 us it resets the
+       integrators at the next enable and holds READY for 128 calibration
+       decisions.
+     - logic testbench
+     - FIGURE_R2
+   * - R3
+     - DVALID marked start-up codes valid, and the wake-up row ignored READY.
+     - DVALID stays low until READY. wake_us is taken from EN to the first
+       DVALID after which every code is within one code.
+     - wakeup, logic testbench
+     - FIGURE_R3
