@@ -65,6 +65,10 @@ XC clk selcal sela pclk dclk cclk rstp samp latch armcal arma pchg pdmp clrc clr
 XF latch armcal arma pchg pdmp clrc clr rsti sampt samptb bpp bpn vbn vrefp vrefn vcm q1a q0a
 + vdda vddd 0 slice_fixture vos=18m
 
+* Gear integration: with trapezoidal steps of a nanosecond the comparator
+* resolves sub-millivolt inputs wrongly at ss.
+.option method=gear
+
 .control
 set num_threads=1
 save v(xf.inps) v(xf.xn) v(q1a) v(q0a) v(xf.xs.cd0) v(xf.xs.intp) v(xf.xs.intn)

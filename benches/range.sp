@@ -80,6 +80,10 @@ VFN fn 0 PWL(0 {vcm} {t0+(ze+1)*tper} {vcm} {t0+(ze+1)*tper+0.1n} {vrefn}
 RFP fp xf.xs.intp 1k
 RFN fn xf.xs.intn 1k
 
+* Gear integration: with trapezoidal steps of a nanosecond the comparator
+* resolves sub-millivolt inputs wrongly at ss.
+.option method=gear
+
 .control
 set num_threads=1
 save v(xf.inps) v(xf.xn) v(q1a) v(q0a) i(VDDA) i(VDDB)

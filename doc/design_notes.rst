@@ -44,6 +44,20 @@ control's outputs switch on clock edges and are not timing-critical, so the
 benches restore the usual trtol with xtrtol=7 and use the KLU solver (the
 factor time was 29 percent of the run with the default solver).
 
+1.3 Bottom plates moved before the top plates opened
+----------------------------------------------------
+
+The first assembled core drove the top-plate switches through a minimum kit
+NOR and a small inverter, and the bottom-plate SAMPLE through four sized
+inverters. The bottom input switches turned off, and disturbed the bottom
+plates by up to 0.2 V, about 0.1 ns before SAMPTB had turned the main PMOS of
+the top-plate switches off. The top plates took that charge, and every C-net
+converted with a residue about 62 mV (12 LSB) too high (settle bench at tt,
+codes 51 for 63.5 LSB and 204 for 192.5 LSB). The top-plate path is now a
+4x NOR with two sized inverters, and the bottom-plate path has nine more
+small stages. A one-C-net bench then gives the 0.5 LSB state-1 residue as
+2.9 mV at tt, 2.6 mV at ss and 2.9 mV at ff, against 2.7 mV expected.
+
 2. Capacitor network
 ====================
 

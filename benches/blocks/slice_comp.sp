@@ -59,9 +59,13 @@ XC clk 0 0 0 0 cclk vdd vdd slatch armcal arma pchg pdmp clrc clr rsti sampt sam
 XFP slatch armcal arma pchg pdmp clrc clr rsti sampt samptb vcm vcm vbn vrefp vrefn vcm q1p q0p vdda vddd 0 slice_fixture vos=2.7m
 XFN slatch armcal arma pchg pdmp clrc clr rsti sampt samptb vcm vcm vbn vrefp vrefn vcm q1n q0n vdda vddd 0 slice_fixture vos=-2.7m
 
+* Gear integration: with trapezoidal steps of a nanosecond the comparator
+* resolves sub-millivolt inputs wrongly at ss.
+.option method=gear
+
 .control
 set num_threads=1
-tran 0.1n 60n
+tran 0.02n 60n
 
 * fourth fire, after the bias and the input have settled
 set tf = 44e-9
@@ -79,7 +83,7 @@ set spos = "$&dsp"
 set sneg = "$&dsn"
 alter VDP dc=-1.35m
 alter VDN dc=1.35m
-tran 0.1n 60n
+tran 0.02n 60n
 meas tran tlat2 when v(latch)=0.9 rise=1 from=$tf
 meas tran tcn when v(con)=0.9 rise=1 from=$tf to=$tto
 

@@ -54,6 +54,10 @@ CWN outn 0 2f
 VCKL ckl 0 0
 XCMP outp outn ckl cp cn vdda 0 cicar_comp
 
+* Gear integration: with trapezoidal steps of a nanosecond the comparator
+* resolves sub-millivolt inputs wrongly at ss.
+.option method=gear
+
 .control
 set num_threads=1
 * aux gain from four operating points: output per aux volt over output per input volt

@@ -182,6 +182,10 @@ def deck(title, include_lines, slices, fires, ramp, save, data_file, stop):
         ]
     lines += [
         "",
+        "* Gear integration: with trapezoidal steps of a nanosecond the comparator",
+        "* resolves sub-millivolt inputs wrongly at ss.",
+        ".option method=gear",
+        "",
         ".control",
         "set num_threads=1",
         "save " + " ".join(save),

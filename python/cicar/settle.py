@@ -56,7 +56,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--threshold", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2)
-    parser.add_argument("--attenuation", type=float, default=0.91)
+    parser.add_argument("--attenuation", type=float, default=0.85)
     parser.add_argument("--cases", type=float, nargs="+",
                         default=[63.5, 128.5, 192.5, 64.5, 128.1, 144.1, 132.1])
     parser.add_argument("--near-ties", type=int, default=3)
