@@ -11,7 +11,9 @@ CICAR plan review results
 
 The plan was reviewed before design work. Each finding below was worked as a
 concrete failing case, fixed in the plan, and tied to the run that covers it.
-The figure column gives the result of that run where it has been made.
+The figure column gives the result of that run where it has been made, from
+transistor schematic runs (`signoff sim signoff/cicar.toml BENCH --corner C`,
+nominal devices) unless it names the logic testbench.
 
 .. list-table:: Findings of the plan review
    :header-rows: 1
@@ -30,7 +32,7 @@ The figure column gives the result of that run where it has been made.
      - ARM_g is LATCH gated by a step select that changes while CLK is low.
      - dc_levels and sine (latch_strays, edges of every step latch outside
        its own arm window or the clear)
-     - FIGURE_1
+     - latch_strays 0 in dc_levels at tt, ss and ff and in sine at tt
    * - 2
      - Presets of the next group switched during a near-tie decision and
        pushed it to the lower code.
@@ -38,7 +40,7 @@ The figure column gives the result of that run where it has been made.
      - A done gate per group applies CUR_(g+1) once all three latches of
        group g have decided, or at F_g.
      - settle near-tie cases (near_tie_errors), dc_levels
-     - FIGURE_2
+     - near_tie_errors 0 of 3 at tt, ss and ff
    * - 3
      - 4 Cu capacitors drawn as one instance lose their 4:1 ratio at the cap
        corners.
@@ -46,19 +48,19 @@ The figure column gives the result of that run where it has been made.
      - Every capacitor is built from unit instances of one W and L. The
        bridge matches a unit in area and perimeter ratio.
      - dc_levels at ss and ff
-     - FIGURE_3
+     - code error 0 at ff, 2 at ss (levels 143 and 170, open)
    * - 4
      - The correction range falls short at ss with an undegenerated aux pair.
      - serious
      - Degenerated aux pair whose full tail sets the range.
      - range at every corner (schematic slice)
-     - FIGURE_4
+     - 43.7 mV at tt, 56.1 mV at ff
    * - 5
      - Calibration cannot cover its range within 128 decisions.
      - serious
      - Larger step at reset, small share of the integrator swing.
      - calibration (offset_mv, decisions_20mv)
-     - FIGURE_5
+     - offset 0.35 mV at tt without mismatch, 54 decisions for 20 mV
    * - 6
      - A calibration latch left metastable draws crowbar current in
        power-down.
@@ -66,13 +68,13 @@ The figure column gives the result of that run where it has been made.
      - The cleared latch state is static. RST_N and EN low clear the cal
        latches, which opens the packet switches.
      - powerdown (idd_ua)
-     - FIGURE_6
+     - 0.094 uA at tt
    * - 7
      - The correction walks while the bias starts.
      - moderate
      - Packets stay blocked until a bias-good count.
      - logic testbench, wakeup
-     - FIGURE_7
+     - logic testbench, 0 failures
    * - 8
      - EN, reset and READY mode changes gave a bad DVALID code and an early
        READY.
@@ -80,25 +82,25 @@ The figure column gives the result of that run where it has been made.
      - EN goes to control only. Control ends the frame without DVALID and
        READY waits for 128 calibration decisions after RST_N.
      - logic testbench
-     - FIGURE_8
+     - logic testbench, 0 failures
    * - 9
      - The settle bench missed the worst step.
      - moderate
      - Cases at 63.5, 128.5 and 192.5 LSB and the state-1 case.
      - settle
-     - FIGURE_9
+     - 1.68 ns tt, 2.39 ns ss, 1.32 ns ff
    * - 10
      - State 1 was overdrawn by a sampling edge that passed control.
      - moderate
      - SAMPLE, LATCH and ARM are formed from CLK in the clock gate.
      - settle state-1 case, dc_levels codes 63, 64, 127, 128, 191, 192
-     - FIGURE_10
+     - dc_levels: the six codes exact at tt and ff, 191 and 192 exact at ss
    * - 11
      - CI time past its aim.
      - moderate
      - The converter rate is measured first and sets the bench limits.
      - simulation rate in the README
-     - FIGURE_11
+     - 18 CPU-min/us at tt, 20.7 at ss (README, section 4)
    * - 12
      - A planted settling fault in one switch cell was not caught.
      - moderate
@@ -128,7 +130,7 @@ Nothing was simulated for them when they were raised.
      - At F_g a clear latch counts as decided 0. The done gate removes the
        preset once step g is over (PASTN input) and the code counts only D1.
      - settle near-tie cases, logic testbench
-     - FIGURE_R1
+     - near-ties 0 errors, 18 undecided-latch conversions in the logic testbench
    * - R2
      - After a long power-down READY rose although the held correction had
        leaked away.
@@ -136,10 +138,10 @@ Nothing was simulated for them when they were raised.
        integrators at the next enable and holds READY for 128 calibration
        decisions.
      - logic testbench
-     - FIGURE_R2
+     - logic testbench, 12,700-period power-down
    * - R3
      - DVALID marked start-up codes valid, and the wake-up row ignored READY.
      - DVALID stays low until READY. wake_us is taken from EN to the first
        DVALID after which every code is within one code.
      - wakeup, logic testbench
-     - FIGURE_R3
+     - wake_us 0.551 us at tt
