@@ -58,6 +58,17 @@ codes 51 for 63.5 LSB and 204 for 192.5 LSB). The top-plate path is now a
 small stages. A one-C-net bench then gives the 0.5 LSB state-1 residue as
 2.9 mV at tt, 2.6 mV at ss and 2.9 mV at ff, against 2.7 mV expected.
 
+1.4 Two codes off at ss (open)
+------------------------------
+
+At ss the dc_levels bench reads 144 for level 143 and 172 for level 170,
+while the other fourteen levels and all sixteen at tt and ff are exact, and
+the settle bench resolves every near-tie case at ss. Both levels follow the
+128 level and differ in their group c and d decisions. The cause has not
+been found. Candidates are preamplifier or comparator memory between steps
+at ss, and the few calibration packets that have passed by then. The row
+stays in signoff/pending with this figure.
+
 2. Capacitor network
 ====================
 
