@@ -69,6 +69,23 @@ been found. Candidates are preamplifier or comparator memory between steps
 at ss, and the few calibration packets that have passed by then. The row
 stays in signoff/pending with this figure.
 
+1.5 Power-down current at ff (open)
+-----------------------------------
+
+With EN low and CLK running, VDDA draws 0.094 uA at tt and 0.031 uA at ss, but
+15.2 uA at ff and 85 C (powerdown bench). The leaking path has not been
+found. The row stays in signoff/pending.
+
+1.6 Residual offset over mismatch at ss and ff (open)
+-----------------------------------------------------
+
+After 128 calibration decisions three of ten ss samples stay at 2.76 to
+3.39 mV and one ff sample at 2.31 mV, while every tt sample is within
+1.57 mV (calibration bench, 10 fixed seeds a corner). In the 20 mV forced
+case of ff sample 1 a cal latch had both outputs high at fire 115, which
+the bench reports as an error. Neither cause has been found. The row stays
+in signoff/pending.
+
 2. Capacitor network
 ====================
 

@@ -54,13 +54,13 @@ nominal devices) unless it names the logic testbench.
      - serious
      - Degenerated aux pair whose full tail sets the range.
      - range at every corner (schematic slice)
-     - 43.7 mV at tt, 56.1 mV at ff
+     - 43.7 mV at tt, 32.5 mV at ss, 56.1 mV at ff
    * - 5
      - Calibration cannot cover its range within 128 decisions.
      - serious
      - Larger step at reset, small share of the integrator swing.
      - calibration (offset_mv, decisions_20mv)
-     - offset 0.35 mV at tt without mismatch, 54 decisions for 20 mV
+     - worst of 10 samples 1.57 mV tt, 3.39 mV ss, 2.31 mV ff (open); 49 to 92 decisions for 20 mV
    * - 6
      - A calibration latch left metastable draws crowbar current in
        power-down.
@@ -68,7 +68,7 @@ nominal devices) unless it names the logic testbench.
      - The cleared latch state is static. RST_N and EN low clear the cal
        latches, which opens the packet switches.
      - powerdown (idd_ua)
-     - 0.094 uA at tt
+     - 0.094 uA tt, 0.031 uA ss, 15.2 uA ff (open, a leak not yet found)
    * - 7
      - The correction walks while the bias starts.
      - moderate
@@ -144,4 +144,4 @@ Nothing was simulated for them when they were raised.
      - DVALID stays low until READY. wake_us is taken from EN to the first
        DVALID after which every code is within one code.
      - wakeup, logic testbench
-     - wake_us 0.551 us at tt
+     - wake_us 0.551 us at tt, ss and ff
