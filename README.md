@@ -54,7 +54,7 @@ The wakeup, power_down, cal_range, droop, bias_startup and offset_cal figures at
 every corner come from one `make test` run on a clean clone, which took 92
 minutes on 8 cores (the calibration bench runs 30 mismatch samples of about
 9 CPU-minutes each). The offset row is judged over 10 fixed-seed mismatch
-samples at each corner; one tt sample of that run was stopped by hand and gave
+samples at each corner; one tt sample of that run was interrupted and gave
 no value. The other figures are from single `signoff sim` runs. The unmet dc_levels
 corner and the parts not built yet stand in `signoff/pending`.
 
