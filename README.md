@@ -26,7 +26,7 @@ down between bursts.
 
 The figures below come from transistor schematic runs of `signoff sim
 signoff/cicar.toml BENCH --corner C` on this machine, one corner a run, with
-nominal devices (no mismatch draw). The slice is not drawn yet, so no figure
+nominal devices (no mismatch draw) except the offset row. The slice is not drawn yet, so no figure
 comes from an extracted layout, and the Python model is not built yet.
 
 | Row | Limit | tt | ss | ff | Bench |
