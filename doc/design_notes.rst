@@ -66,15 +66,24 @@ while the other fourteen levels and all sixteen at tt and ff are exact, and
 the settle bench resolves every near-tie case at ss. Both levels follow the
 128 level and differ in their group c and d decisions. The cause has not
 been found. Candidates are preamplifier or comparator memory between steps
-at ss, and the few calibration packets that have passed by then. The row
+at ss, the few calibration packets that have passed by then, and the
+integration method: slice block runs at ss gave wrong comparator decisions
+for inputs of 0.3 mV, and in one run 15 mV, with trapezoidal steps of 0.1 to
+1 ns, and decided correctly down to about 0.1 mV with Gear integration. The
+converter benches still use trapezoidal integration. The row
 stays in signoff/pending with this figure.
 
 1.5 Power-down current at ff (open)
 -----------------------------------
 
 With EN low and CLK running, VDDA draws 0.094 uA at tt and 0.031 uA at ss, but
-15.2 uA at ff and 85 C (powerdown bench). The leaking path has not been
-found. The row stays in signoff/pending.
+15.2 uA at ff and 85 C (powerdown bench). A slice block run shows that an
+off standard PMOS of L = 0.15 leaks about 57 nA per um at ff and 85 C, and
+the sampling and capacitor drivers hold tens of um of such devices (60 um in
+the SAMPLEB driver alone). This is the likely cause, not yet confirmed. In the
+slice, L = 0.25 on the comparator and latch output inverters brought the
+leakage from 973 nA to 8 nA, and the drivers need the same treatment. The
+row stays in signoff/pending.
 
 1.6 Residual offset over mismatch at ss and ff (open)
 -----------------------------------------------------
