@@ -10,7 +10,8 @@
 * against 18 mV in series with INP, then a trip ramp (fires 131 to 178).
 * The bias is then off for 100 us with every integrator switch open and
 * the clock stopped. Train B starts 600 ns after the bias returns and
-* ramps again (fires 2 to 65).
+* ramps again (fires 2 to 65). Both ramps step about 0.25 mV a fire, which
+* bounds the resolution of drift_mv.
 .param tper = 8n
 .param ta   = 40n
 .param tpd  = {ta + 180*tper}
@@ -112,7 +113,8 @@ meas tran xhi find vin at=$&fhi
 let trip2 = (xlo + xhi)/2
 let gap2 = (fhi - flo)/tper
 
-if gap1 > 1.5 | gap2 > 1.5
+* a clean ramp has its first D1 exactly one fire after its last D0
+if abs(gap1 - 1) > 0.5 | abs(gap2 - 1) > 0.5
   echo "error: decision stream changed sign more than once in a ramp"
   quit 1
 end

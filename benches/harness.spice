@@ -1,7 +1,9 @@
 * ----------------------------------------------------------------------
 * harness.spice     Whole-converter supplies, references, clock, pins
 * ----------------------------------------------------------------------
-* Expects .param tclk_start trst ten toff tcal from the bench.
+* Expects .param tclk_start trst ten toff tcal from the bench, and ten2 for a
+* second enable.
+.param ten2=20u
 
 * ----------------------------------------------------------------------
 * Supplies and references
@@ -27,7 +29,8 @@ XCLK2  clk_b 0 0 vddio vddio clk   sky130_fd_sc_hd__clkbuf_8
 * Static pins through kit buffers
 * ----------------------------------------------------------------------
 VRST   rst_s 0 pwl(0 0 {trst} 0 {trst+0.2n} {vdd})
-VEN    en_s  0 pwl(0 0 {ten} 0 {ten+0.2n} {vdd} {toff} {vdd} {toff+0.2n} 0)
+VEN    en_s  0 pwl(0 0 {ten} 0 {ten+0.2n} {vdd} {toff} {vdd} {toff+0.2n} 0
++ {ten2} 0 {ten2+0.2n} {vdd})
 VCALEN cal_s 0 pwl(0 0 {tcal} 0 {tcal+0.2n} {vdd})
 XRST   rst_s 0 0 vddio vddio rst_n  sky130_fd_sc_hd__buf_2
 XEN    en_s  0 0 vddio vddio en     sky130_fd_sc_hd__buf_2
@@ -48,3 +51,21 @@ CL6 dout6 0 10f
 CL7 dout7 0 10f
 CLV dvalid 0 10f
 CLR ready 0 10f
+
+* ----------------------------------------------------------------------
+* Saved nodes
+* ----------------------------------------------------------------------
+* Codes, strobes, clears, arms and every latch output, for the code,
+* stray-edge and overlap figures.
+.save v(vinp) v(vinn) v(xdut.sample) v(dvalid) v(ready) v(xdut.clr) v(xdut.clrc)
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.save v(xdut.xcore.arm_a) v(xdut.xcore.arm_b) v(xdut.xcore.arm_c) v(xdut.xcore.arm_d)
+.save v(xdut.q_a1) v(xdut.q_a2) v(xdut.q_a3) v(xdut.q_b1) v(xdut.q_b2) v(xdut.q_b3)
+.save v(xdut.q_c1) v(xdut.q_c2) v(xdut.q_c3) v(xdut.q_d1) v(xdut.q_d2) v(xdut.q_d3)
+.save v(xdut.xcore.d0_a1) v(xdut.xcore.d0_a2) v(xdut.xcore.d0_a3)
+.save v(xdut.xcore.d0_b1) v(xdut.xcore.d0_b2) v(xdut.xcore.d0_b3)
+.save v(xdut.xcore.d0_c1) v(xdut.xcore.d0_c2) v(xdut.xcore.d0_c3)
+.save v(xdut.xcore.d0_d1) v(xdut.xcore.d0_d2) v(xdut.xcore.d0_d3)
+.save v(xdut.xcore.xslice1.cd1) v(xdut.xcore.xslice1.cd0)
+.save v(xdut.xcore.xslice2.cd1) v(xdut.xcore.xslice2.cd0)
+.save v(xdut.xcore.xslice3.cd1) v(xdut.xcore.xslice3.cd0)

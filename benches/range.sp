@@ -133,8 +133,10 @@ meas tran xhi find vin at=$&fhi
 let tripn = (xlo + xhi)/2
 let gapn = (fhi - flo)/tper
 
-* a ramp with more than one decision change gives a gap above one period
-if gapz > 1.5 | gapp > 1.5 | gapn > 1.5
+* A clean ramp has its first D1 exactly one fire after its last D0. A
+* larger gap means undecided fires and a negative one means the decisions
+* changed sign more than once.
+if abs(gapz - 1) > 0.5 | abs(gapp - 1) > 0.5 | abs(gapn - 1) > 0.5
   echo "error: decision stream changed sign more than once in a ramp"
   quit 1
 end

@@ -14,6 +14,7 @@
 *           from the end of the ramp to the last exit from the band, and
 *           is zero if the current is already inside at the end.
 * settle_ns is the longer of the two.
+.include $ROOT/cells/cicar_preamp.spice
 
 * ---- enable -----------------------------------------------------------
 VDE  vdde 0 {vdd}

@@ -26,7 +26,8 @@ Xclkgate CLK LEN SEL_A SEL_B SEL_C SEL_D SEL_CAL SP SQ
 + delay=200p)
 
 * Bridges switch at mid-supply with no added delay of their own beyond
-* 10 ps, and drive the output buffers with 100 ps edges.
+* 10 ps, and drive the output buffers with 100 ps edges. The code, DVALID
+* and READY pins feed no analog block, so their bridges drive the pins.
 .model cicar_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=10p fall_delay=10p)
 .model cicar_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0
@@ -52,8 +53,8 @@ Aout [d_bias_en d_len d_sel_a d_sel_b d_sel_c d_sel_d d_sel_cal d_sp d_sq d_clr 
 + d_ready]
 + [o_bias_en o_len o_sel_a o_sel_b o_sel_c o_sel_d o_sel_cal o_sp o_sq o_clr o_clrc
 + o_cur_a o_cur_b o_cur_c o_cur_d o_past_a o_past_b o_past_c o_past_d o_pchg o_pdmp
-+ o_rsti o_dout7 o_dout6 o_dout5 o_dout4 o_dout3 o_dout2 o_dout1 o_dout0 o_dvalid
-+ o_ready] cicar_dac
++ o_rsti DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID
++ READY] cicar_dac
 
 * ----------------------------------------------------------------------
 * Output buffers
@@ -68,11 +69,14 @@ Xob_scal o_sel_cal VSSD VSSD VDDD VDDD SEL_CAL sky130_fd_sc_hd__buf_1
 Xob_sp   o_sp      VSSD VSSD VDDD VDDD SP      sky130_fd_sc_hd__buf_1
 Xob_sq   o_sq      VSSD VSSD VDDD VDDD SQ      sky130_fd_sc_hd__buf_1
 
-* Latch clears and packet phases, each to all three slices
-Xob_clr  o_clr     VSSD VSSD VDDD VDDD CLR     sky130_fd_sc_hd__buf_2
-Xob_clrc o_clrc    VSSD VSSD VDDD VDDD CLRC    sky130_fd_sc_hd__buf_2
+* Latch clears and packet phases, each to all three slices. CLR, CLRC and
+* PDMP see the drawn slices' wiring and end within a half period, so they
+* get the strong buffer: with buf_2 a clear of three set latches at ss
+* did not finish before CLR fell and the latches set again.
+Xob_clr  o_clr     VSSD VSSD VDDD VDDD CLR     sky130_fd_sc_hd__buf_8
+Xob_clrc o_clrc    VSSD VSSD VDDD VDDD CLRC    sky130_fd_sc_hd__buf_8
 Xob_pchg o_pchg    VSSD VSSD VDDD VDDD PCHG    sky130_fd_sc_hd__buf_2
-Xob_pdmp o_pdmp    VSSD VSSD VDDD VDDD PDMP    sky130_fd_sc_hd__buf_2
+Xob_pdmp o_pdmp    VSSD VSSD VDDD VDDD PDMP    sky130_fd_sc_hd__buf_8
 Xob_rsti o_rsti    VSSD VSSD VDDD VDDD RSTI    sky130_fd_sc_hd__buf_2
 
 * Group windows, to the done gates
@@ -88,18 +92,6 @@ Xob_pd   o_past_d  VSSD VSSD VDDD VDDD PAST_D  sky130_fd_sc_hd__buf_1
 * Bias enable, and PD as its complement (the model has no PD output)
 Xob_bias o_bias_en VSSD VSSD VDDD VDDD BIAS_EN sky130_fd_sc_hd__buf_1
 Xob_pdn  o_bias_en VSSD VSSD VDDD VDDD PD      sky130_fd_sc_hd__inv_1
-
-* Pins
-Xob_d0   o_dout0   VSSD VSSD VDDD VDDD DOUT0   sky130_fd_sc_hd__buf_1
-Xob_d1   o_dout1   VSSD VSSD VDDD VDDD DOUT1   sky130_fd_sc_hd__buf_1
-Xob_d2   o_dout2   VSSD VSSD VDDD VDDD DOUT2   sky130_fd_sc_hd__buf_1
-Xob_d3   o_dout3   VSSD VSSD VDDD VDDD DOUT3   sky130_fd_sc_hd__buf_1
-Xob_d4   o_dout4   VSSD VSSD VDDD VDDD DOUT4   sky130_fd_sc_hd__buf_1
-Xob_d5   o_dout5   VSSD VSSD VDDD VDDD DOUT5   sky130_fd_sc_hd__buf_1
-Xob_d6   o_dout6   VSSD VSSD VDDD VDDD DOUT6   sky130_fd_sc_hd__buf_1
-Xob_d7   o_dout7   VSSD VSSD VDDD VDDD DOUT7   sky130_fd_sc_hd__buf_1
-Xob_dv   o_dvalid  VSSD VSSD VDDD VDDD DVALID  sky130_fd_sc_hd__buf_1
-Xob_rdy  o_ready   VSSD VSSD VDDD VDDD READY   sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------
 * Wire estimates

@@ -35,8 +35,8 @@ XPHN CSN H1B VREFP VDDA   sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 
 * ---- packet and integrator capacitors ----------------------------------
 XCSP CSP VSSA             sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF packet
 XCSN CSN VSSA             sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matches XCSP
-XCIP INTP VSSA            sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=370 $ packet units, ratio sets the step
-XCIN INTN VSSA            sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=370 $ matches XCIP
+XCIP INTP VSSA            sky130_fd_pr__cap_mim_m3_1 w=21 l=28.915 m=6 $ 7.39 pF, 370 packets at tt, ratio sets the step
+XCIN INTN VSSA            sky130_fd_pr__cap_mim_m3_1 w=21 l=28.915 m=6 $ matches XCIP
 
 * ---- dump switches -----------------------------------------------------
 * Mid-rail transmission gates are LVT: a standard-Vt pair at 0.9 V does not

@@ -13,16 +13,17 @@
 * Unit 2.6 x 2.6 um: Cu = 15.1 fF at tt (18.1 ss, 12.5 ff). Weights 64, 16, 4, 1 LSB
 * for groups a, b (on X) and c, d (on Y); full scale 16 Cu, 256 LSB.
 *
-* Cp on Y, tt estimate 11.4 fF:
-*   two top-plate switches, off, drain junction and overlap   5.4 fF
+* Cp on Y, tt estimate 21.2 fF:
+*   top-plate switch and short, off, junctions and overlap     15.2 fF
 *   Y wire over 16 units with top-plate fringe                 6.0 fF
-* Bridge Cb = (16 Cu + Cp)/15 = 16.9 fF. It is drawn 3.915 x 1.93 um so that its area
-* and perimeter are both 1.117 times a unit's, which keeps Cb/Cu within 0.02 percent
-* over the cap corners (edge term 0.055 to 0.245 um). Its bottom plate is on X.
+* Bridge Cb = (16 Cu + Cp)/15 = 17.55 fF. It is drawn 4.199 x 1.868 um so that its
+* area and perimeter are both 1.160 times a unit's, which keeps Cb/Cu within 0.03
+* percent over the cap corners (1.1605, 1.1601 and 1.1605 at tt, ss and ff). Its
+* bottom plate is on X.
 *
 * X node at tt, before the preamp gate:
-*   15 Cu direct 226.9, bridge in series with Y 15.9, switch 5.4, wire 12.0 = 260 fF
-*   attenuation 242/260 = 0.93 (0.91 with a 6 fF preamp input)
+*   15 Cu direct 226.9, bridge in series with Y 16.5, switches 15.2, wire 12.0 = 271 fF
+*   attenuation 242/271 = 0.89 (0.87 with a 6 fF preamp input)
 *
 * One cicar_capsw holds both sides of a capacitor position. Its gate lines H, HB,
 * L and LB come from the cicar_capdrv of that position in the core.
@@ -119,12 +120,16 @@ xcmn1 YN  bpmn  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * ----------------------------------------------------------------------
 * Bridges and top-plate switches
 * ----------------------------------------------------------------------
-xbrp  YP  XP  sky130_fd_pr__cap_mim_m3_1 w=3.915 l=1.93
-xbrn  YN  XN  sky130_fd_pr__cap_mim_m3_1 w=3.915 l=1.93
+xbrp  YP  XP  sky130_fd_pr__cap_mim_m3_1 w=4.199 l=1.868
+xbrn  YN  XN  sky130_fd_pr__cap_mim_m3_1 w=4.199 l=1.868
 xtxp  XP  VCM SAMPT SAMPTB VDDA VSSA cicar_topsw
 xtyp  YP  VCM SAMPT SAMPTB VDDA VSSA cicar_topsw
 xtxn  XN  VCM SAMPT SAMPTB VDDA VSSA cicar_topsw
 xtyn  YN  VCM SAMPT SAMPTB VDDA VSSA cicar_topsw
+* The F0 input step is differential, and a short across each pair removes it
+* faster than the switches to VCM alone. One finger keeps both sides equal.
+xshx  XP  SAMPTB XN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ with the VCM switches, differential tau 0.3 ns at ss
+xshy  YP  SAMPTB YN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xshx, Y residue reaches X through Cb
 
 * ----------------------------------------------------------------------
 * Wire estimates

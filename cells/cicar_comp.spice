@@ -23,9 +23,9 @@ XR4 DN CLK VDDA VDDA      sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XR5 TAIL CLK VDDA VDDA    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XR1
 
 * ---- output inverters --------------------------------------------------
-XOP OUTP XP VDDA VDDA     sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ drives five latch inputs and wire
+XOP OUTP XP VDDA VDDA     sky130_fd_pr__pfet_01v8 w=1.8  l=0.25 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ drives five latches, 0.25 um long against 57 nA/um off at ff
 XON OUTP XP VSSA VSSA     sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ holds OUTP low in precharge
-XOQ OUTN XN VDDA VDDA     sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ matches XOP
+XOQ OUTN XN VDDA VDDA     sky130_fd_pr__pfet_01v8 w=1.8  l=0.25 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ matches XOP
 XOR OUTN XN VSSA VSSA     sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ matches XON
 
 .ends cicar_comp

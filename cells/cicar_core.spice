@@ -24,12 +24,13 @@ XDARMK  ARM_CAL_I ARM_CAL VDDA VSSA cicar_buf wn=1 wp=2
 * ----------------------------------------------------------------------
 * The top plates open first at the sampling instant. SAMPTB turns the main
 * PMOS of every top-plate switch off three stages after SAMPLE_I. The
-* bottom-plate SAMPLE falls after nine more small stages, about 0.2 ns
-* later at tt, once SAMPTB is well past the PMOS threshold. PD holds the top
-* plates on VCM while powered down.
+* bottom-plate SAMPLE falls after nine more small stages, once SAMPTB is
+* well past the PMOS threshold. At F0 the delay only costs top-plate reset
+* time, so XDS10 lets SAMPLE rise two stages after SAMPLE_I. PD holds the
+* top plates on VCM while powered down.
 XDTNOR  SAMPLE_I PD VSSA VSSA VDDA VDDA SAMPTN sky130_fd_sc_hd__nor2_4
-XDTOP1  SAMPTN  SAMPT1  VDDA VSSA cicar_inv wn=3  wp=6
-XDTOPB  SAMPT1  SAMPTB  VDDA VSSA cicar_inv wn=12 wp=24
+XDTOP1  SAMPTN  SAMPT1  VDDA VSSA cicar_inv wn=12 wp=30
+XDTOPB  SAMPT1  SAMPTB  VDDA VSSA cicar_inv wn=48 wp=120
 XDTOP   SAMPTB  SAMPT   VDDA VSSA cicar_inv wn=2  wp=4
 XDS1    SAMPLE_I SMP1   VDDA VSSA cicar_inv wn=1  wp=2
 XDS2    SMP1    SMP2    VDDA VSSA cicar_inv wn=1  wp=2
@@ -40,7 +41,7 @@ XDS6    SMP5    SMP6    VDDA VSSA cicar_inv wn=1  wp=2
 XDS7    SMP6    SMP7    VDDA VSSA cicar_inv wn=1  wp=2
 XDS8    SMP7    SMP8    VDDA VSSA cicar_inv wn=1  wp=2
 XDS9    SMP8    SMP9    VDDA VSSA cicar_inv wn=1  wp=2
-XDS10   SMP9    SMP10   VDDA VSSA cicar_inv wn=2  wp=4
+XDS10   SMP9 SMP1 VSSA VSSA VDDA VDDA SMP10 sky130_fd_sc_hd__nand2_1
 XDS11   SMP10   SMP11   VDDA VSSA cicar_inv wn=6  wp=12
 XDSMP   SMP11   SAMPLE  VDDA VSSA cicar_inv wn=16 wp=32
 XDS12   SMP11   SMP12   VDDA VSSA cicar_inv wn=6  wp=12
@@ -88,34 +89,35 @@ XDONE_D Q_C1 D0_C1 Q_C2 D0_C2 Q_C3 D0_C3 PAST_C CUR_D PAST_D PRE_D VDDA VSSA cic
 * Capacitor drivers
 * ----------------------------------------------------------------------
 * Position k of group g is preset in C-nets k to 3 only, so it has one driver
-* for the C-nets with the preset (P lines) and one for those without (N lines).
-* drive follows the number of C-nets on the lines.
+* for the C-nets with the preset (P lines) and one for those without (N lines),
+* which follows the decision alone. drive follows the number of C-nets on the
+* lines.
 * group a
 XDRV_A1P Q_A1 D0_A1 PRE_A SAMPLE H_A1P HB_A1P L_A1P LB_A1P VDDA VSSA cicar_capdrv drive=1
 XDRV_A2P Q_A2 D0_A2 PRE_A SAMPLE H_A2P HB_A2P L_A2P LB_A2P VDDA VSSA cicar_capdrv drive=0.7
-XDRV_A2N Q_A2 D0_A2 VSSA SAMPLE H_A2N HB_A2N L_A2N LB_A2N VDDA VSSA cicar_capdrv drive=0.4
+XDRV_A2N Q_A2 SAMPLE H_A2N HB_A2N L_A2N LB_A2N VDDA VSSA cicar_capdrv_direct drive=0.4
 XDRV_A3P Q_A3 D0_A3 PRE_A SAMPLE H_A3P HB_A3P L_A3P LB_A3P VDDA VSSA cicar_capdrv drive=0.4
-XDRV_A3N Q_A3 D0_A3 VSSA SAMPLE H_A3N HB_A3N L_A3N LB_A3N VDDA VSSA cicar_capdrv drive=0.7
+XDRV_A3N Q_A3 SAMPLE H_A3N HB_A3N L_A3N LB_A3N VDDA VSSA cicar_capdrv_direct drive=0.7
 * group b
 XDRV_B1P Q_B1 D0_B1 PRE_B SAMPLE H_B1P HB_B1P L_B1P LB_B1P VDDA VSSA cicar_capdrv drive=1
 XDRV_B2P Q_B2 D0_B2 PRE_B SAMPLE H_B2P HB_B2P L_B2P LB_B2P VDDA VSSA cicar_capdrv drive=0.7
-XDRV_B2N Q_B2 D0_B2 VSSA SAMPLE H_B2N HB_B2N L_B2N LB_B2N VDDA VSSA cicar_capdrv drive=0.4
+XDRV_B2N Q_B2 SAMPLE H_B2N HB_B2N L_B2N LB_B2N VDDA VSSA cicar_capdrv_direct drive=0.4
 XDRV_B3P Q_B3 D0_B3 PRE_B SAMPLE H_B3P HB_B3P L_B3P LB_B3P VDDA VSSA cicar_capdrv drive=0.4
-XDRV_B3N Q_B3 D0_B3 VSSA SAMPLE H_B3N HB_B3N L_B3N LB_B3N VDDA VSSA cicar_capdrv drive=0.7
+XDRV_B3N Q_B3 SAMPLE H_B3N HB_B3N L_B3N LB_B3N VDDA VSSA cicar_capdrv_direct drive=0.7
 * group c
 XDRV_C1P Q_C1 D0_C1 PRE_C SAMPLE H_C1P HB_C1P L_C1P LB_C1P VDDA VSSA cicar_capdrv drive=1
 XDRV_C2P Q_C2 D0_C2 PRE_C SAMPLE H_C2P HB_C2P L_C2P LB_C2P VDDA VSSA cicar_capdrv drive=0.7
-XDRV_C2N Q_C2 D0_C2 VSSA SAMPLE H_C2N HB_C2N L_C2N LB_C2N VDDA VSSA cicar_capdrv drive=0.4
+XDRV_C2N Q_C2 SAMPLE H_C2N HB_C2N L_C2N LB_C2N VDDA VSSA cicar_capdrv_direct drive=0.4
 XDRV_C3P Q_C3 D0_C3 PRE_C SAMPLE H_C3P HB_C3P L_C3P LB_C3P VDDA VSSA cicar_capdrv drive=0.4
-XDRV_C3N Q_C3 D0_C3 VSSA SAMPLE H_C3N HB_C3N L_C3N LB_C3N VDDA VSSA cicar_capdrv drive=0.7
+XDRV_C3N Q_C3 SAMPLE H_C3N HB_C3N L_C3N LB_C3N VDDA VSSA cicar_capdrv_direct drive=0.7
 * group d
 XDRV_D1P Q_D1 D0_D1 PRE_D SAMPLE H_D1P HB_D1P L_D1P LB_D1P VDDA VSSA cicar_capdrv drive=1
 XDRV_D2P Q_D2 D0_D2 PRE_D SAMPLE H_D2P HB_D2P L_D2P LB_D2P VDDA VSSA cicar_capdrv drive=0.7
-XDRV_D2N Q_D2 D0_D2 VSSA SAMPLE H_D2N HB_D2N L_D2N LB_D2N VDDA VSSA cicar_capdrv drive=0.4
+XDRV_D2N Q_D2 SAMPLE H_D2N HB_D2N L_D2N LB_D2N VDDA VSSA cicar_capdrv_direct drive=0.4
 XDRV_D3P Q_D3 D0_D3 PRE_D SAMPLE H_D3P HB_D3P L_D3P LB_D3P VDDA VSSA cicar_capdrv drive=0.4
-XDRV_D3N Q_D3 D0_D3 VSSA SAMPLE H_D3N HB_D3N L_D3N LB_D3N VDDA VSSA cicar_capdrv drive=0.7
-* dummy units, always low after sampling
-XDRV_M VSSA VDDA VSSA SAMPLE H_M HB_M L_M LB_M VDDA VSSA cicar_capdrv drive=1
+XDRV_D3N Q_D3 SAMPLE H_D3N HB_D3N L_D3N LB_D3N VDDA VSSA cicar_capdrv_direct drive=0.7
+* dummy units, always low after sampling, so only their low lines are driven
+XDRV_M SAMPLE L_M LB_M VDDA VSSA cicar_capdrv_dummy drive=1
 
 * ----------------------------------------------------------------------
 * Capacitor networks
@@ -126,28 +128,28 @@ XCNET1 VINP VINN VREFP VREFN VCM XP1 XN1 SAMPLE SAMPLEB SAMPT SAMPTB
 + H_B1P HB_B1P L_B1P LB_B1P H_B2N HB_B2N L_B2N LB_B2N H_B3N HB_B3N L_B3N LB_B3N
 + H_C1P HB_C1P L_C1P LB_C1P H_C2N HB_C2N L_C2N LB_C2N H_C3N HB_C3N L_C3N LB_C3N
 + H_D1P HB_D1P L_D1P LB_D1P H_D2N HB_D2N L_D2N LB_D2N H_D3N HB_D3N L_D3N LB_D3N
-+ H_M HB_M L_M LB_M
++ VSSA VDDA L_M LB_M
 + VDDA VSSA cicar_cnet
 XCNET2 VINP VINN VREFP VREFN VCM XP2 XN2 SAMPLE SAMPLEB SAMPT SAMPTB
 + H_A1P HB_A1P L_A1P LB_A1P H_A2P HB_A2P L_A2P LB_A2P H_A3N HB_A3N L_A3N LB_A3N
 + H_B1P HB_B1P L_B1P LB_B1P H_B2P HB_B2P L_B2P LB_B2P H_B3N HB_B3N L_B3N LB_B3N
 + H_C1P HB_C1P L_C1P LB_C1P H_C2P HB_C2P L_C2P LB_C2P H_C3N HB_C3N L_C3N LB_C3N
 + H_D1P HB_D1P L_D1P LB_D1P H_D2P HB_D2P L_D2P LB_D2P H_D3N HB_D3N L_D3N LB_D3N
-+ H_M HB_M L_M LB_M
++ VSSA VDDA L_M LB_M
 + VDDA VSSA cicar_cnet
 XCNET3 VINP VINN VREFP VREFN VCM XP3 XN3 SAMPLE SAMPLEB SAMPT SAMPTB
 + H_A1P HB_A1P L_A1P LB_A1P H_A2P HB_A2P L_A2P LB_A2P H_A3P HB_A3P L_A3P LB_A3P
 + H_B1P HB_B1P L_B1P LB_B1P H_B2P HB_B2P L_B2P LB_B2P H_B3P HB_B3P L_B3P LB_B3P
 + H_C1P HB_C1P L_C1P LB_C1P H_C2P HB_C2P L_C2P LB_C2P H_C3P HB_C3P L_C3P LB_C3P
 + H_D1P HB_D1P L_D1P LB_D1P H_D2P HB_D2P L_D2P LB_D2P H_D3P HB_D3P L_D3P LB_D3P
-+ H_M HB_M L_M LB_M
++ VSSA VDDA L_M LB_M
 + VDDA VSSA cicar_cnet
 
 * ----------------------------------------------------------------------
 * Wire estimates
 * ----------------------------------------------------------------------
 * SAMPLE and SAMPLEB run past 39 switch cells and 21 drivers, SAMPT past 12
-* top-plate switches. Driver lines cross the C-nets they serve.
+* top-plate switches and SAMPTB past 18. Driver lines cross the C-nets they serve.
 CWSMP  SAMPLE  VSSA 150f
 CWSMPB SAMPLEB VSSA 150f
 CWTOP  SAMPT   VSSA 60f
@@ -233,8 +235,6 @@ CWH_D3N H_D3N VSSA 20f
 CWHB_D3N HB_D3N VSSA 20f
 CWL_D3N L_D3N VSSA 20f
 CWLB_D3N LB_D3N VSSA 20f
-CWH_M H_M VSSA 30f
-CWHB_M HB_M VSSA 30f
 CWL_M L_M VSSA 30f
 CWLB_M LB_M VSSA 30f
 

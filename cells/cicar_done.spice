@@ -4,6 +4,9 @@
 
 .subckt cicar_done D1_1 D0_1 D1_2 D0_2 D1_3 D0_3 PAST CUR PASTN PRE VDDA VSSA
 
+* Xpw1 and Xppo are off while powered down (CUR, PAST and the latches low),
+* so they are high-Vt against the standard device's leakage at ff.
+
 * ----------------------------------------------------------------------
 * Window, allow = CUR and not PASTN
 * ----------------------------------------------------------------------
@@ -12,7 +15,7 @@ Xncb     curb   CUR    VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 Xpcb     curb   CUR    VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, twice the NMOS
 Xnw1     allow  curb   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drops allow, and so PRE, soon after CUR falls; drives the foot and Xpal
 Xnw2     allow  PASTN  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ PASTN ends the preset of a latch left undecided
-Xpw1     allow  curb   w1     VDDA  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ two in series, rises once per frame at R1
+Xpw1     allow  curb   w1     VDDA  sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ two in series, rises once per frame at R1
 Xpw2     w1     PASTN  VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as Xpw1
 
 * ----------------------------------------------------------------------
@@ -43,6 +46,6 @@ Xp03     t3     D0_3   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.4
 * PRE driver
 * ----------------------------------------------------------------------
 Xnpo     PRE    preb   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PRE falls within 0.3 ns into 100 fF
-Xppo     PRE    preb   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ PRE rise is in the decision path, 100 fF of switch cells and route
+Xppo     PRE    preb   VDDA   VDDA  sky130_fd_pr__pfet_01v8_hvt w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ PRE rise is in the decision path, 100 fF of switch cells and route
 
 .ends cicar_done

@@ -10,7 +10,7 @@
 .subckt cicar_preamp INP INN OUTP OUTN AUXP AUXN VBN VDDA VSSA
 
 * ---- loads ------------------------------------------------------------
-XRP VDDA OUTP VSSA     sky130_fd_pr__res_high_po   w=0.69 l=26   $ 12.5 kohm, gain near 5 with tau under 0.35 ns
+XRP VDDA OUTP VSSA     sky130_fd_pr__res_high_po   w=0.69 l=26   $ 12.5 kohm, gain 5.7 with tau near 0.15 ns
 XRN VDDA OUTN VSSA     sky130_fd_pr__res_high_po   w=0.69 l=26   $ matches XRP
 
 * ---- main pair --------------------------------------------------------

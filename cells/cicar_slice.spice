@@ -19,12 +19,4 @@ XLD CP CN ARM_D CLR D1_D D0_D VDDA VSSA cicar_latch
 XLCAL CP CN ARM_CAL CLRC CD1 CD0 VDDA VSSA cicar_latch
 XINT CD1 CD0 PCHG PDMP RSTI VREFP VREFN VCM INTP INTN VDDA VSSA cicar_calint
 
-* ---- wire estimates ----------------------------------------------------
-CWPP PREP VSSA 2f
-CWPN PREN VSSA 2f
-CWCP CP   VSSA 6f
-CWCN CN   VSSA 6f
-CWIP INTP VSSA 4f
-CWIN INTN VSSA 4f
-
 .ends cicar_slice

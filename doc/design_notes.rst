@@ -58,42 +58,93 @@ codes 51 for 63.5 LSB and 204 for 192.5 LSB). The top-plate path is now a
 small stages. A one-C-net bench then gives the 0.5 LSB state-1 residue as
 2.9 mV at tt, 2.6 mV at ss and 2.9 mV at ff, against 2.7 mV expected.
 
-1.4 Two codes off at ss (open)
-------------------------------
+1.4 Two codes off at ss
+-----------------------
 
-At ss the dc_levels bench reads 144 for level 143 and 172 for level 170,
-while the other fourteen levels and all sixteen at tt and ff are exact, and
-the settle bench resolves every near-tie case at ss. Both levels follow the
-128 level and differ in their group c and d decisions. The cause has not
-been found. Candidates are preamplifier or comparator memory between steps
-at ss, the few calibration packets that have passed by then, and the
-integration method: slice block runs at ss gave wrong comparator decisions
-for inputs of 0.3 mV, and in one run 15 mV, with trapezoidal steps of 0.1 to
-1 ns, and decided correctly down to about 0.1 mV with Gear integration. The
-converter benches still use trapezoidal integration. The row
-stays in signoff/pending with this figure.
+At ss the dc_levels bench read 144 for level 143 and 172 for level 170. The
+cause was the top-plate reset, not the integration method. The top-plate
+PMOS was about 2.7 kohm at ss against about 300 fF, so about 1 percent of a
+full-scale F0 input step was still on the top plates at the R1 calibration
+fire. Without mismatch that residue decided the fire, and every upward level
+step pushed the correction the same way. A short core deck at ss gave the
+same codes with trapezoidal and Gear integration (Gear cost 1.53 times the
+analysis time), so the converter benches stay trapezoidal.
 
-1.5 Power-down current at ff (open)
------------------------------------
+The top-plate PMOS is now 40 um in two fingers, each C-net has a PMOS short
+across XP and XN and another across YP and YN, and SAMPLE rises two stages
+after SAMPLE_I at F0 (a kit NAND in the delay chain) while its fall at F1
+keeps the full delay. The bridge was re-derived for the new Cp on Y (21.2 fF,
+Cb 17.55 fF). The residue bench gives 0.0078, 0.00067 and 0.0022 LSB at ss,
+tt and ff, against 0.18 LSB with a 30 um PMOS alone, and dc_levels reads all
+sixteen levels exactly at ss (schematic slice).
 
-With EN low and CLK running, VDDA draws 0.094 uA at tt and 0.031 uA at ss, but
-15.2 uA at ff and 85 C (powerdown bench). A slice block run shows that an
-off standard PMOS of L = 0.15 leaks about 57 nA per um at ff and 85 C, and
-the sampling and capacitor drivers hold tens of um of such devices (60 um in
-the SAMPLEB driver alone). This is the likely cause, not yet confirmed. In the
-slice, L = 0.25 on the comparator and latch output inverters brought the
-leakage from 973 nA to 8 nA, and the drivers need the same treatment. The
-row stays in signoff/pending.
+With the landed design the shorter lead-in alone had moved the ss codes (128
+read 127, 143 and 170 exact), which showed that the codes depended on the
+history of packets before them.
 
-1.6 Residual offset over mismatch at ss and ff (open)
------------------------------------------------------
+1.5 Power-down current at ff
+----------------------------
 
-After 128 calibration decisions three of ten ss samples stay at 2.76 to
-3.39 mV and one ff sample at 2.31 mV, while every tt sample is within
-1.57 mV (calibration bench, 10 fixed seeds a corner). In the 20 mV forced
-case of ff sample 1 a cal latch had both outputs high at fire 115, which
-the bench reports as an error. Neither cause has been found. The row stays
-in signoff/pending.
+With EN low VDDA drew 15.2 uA at ff and 85 C. The leak bench, which gives
+every block of the core its own supply, read 12.4 uA on those cells: drivers
+5.71, sampling chain 3.42, done gates 2.42 and clock buffers 0.84 uA. An off
+standard PMOS at L = 0.15 leaks about 57 nA per um there. Every PMOS that is
+off while powered down in the capacitor drivers, the sampling chain and the
+done gates is now high-Vt and about 30 percent wider, and the comparator and
+latch output PMOS are 0.25 um long. The leak bench then reads 0.877 uA at ff,
+of which 0.834 uA is the LATCH and ARM buffers.
+
+Making every PMOS high-Vt first gave code errors of up to 4 at ss. The
+high-Vt output PMOS of cicar_buf slowed the LATCH and ARM rising edges, and
+comparator 1 then decided against a -12.8 mV preamp output while its input
+was +2.2 mV. cicar_buf stays standard-Vt, which leaves its 0.83 uA.
+
+1.6 Residual offset over mismatch at ss (open)
+----------------------------------------------
+
+Two of ten ss samples stay at 5.62 and 7.13 mV after 128 decisions
+(calibration bench, schematic slice, seeds 7 and 8). The loop does not stop
+short: it dithers from about 20 decisions on. With packets stopped the trip
+lies 3.5 to 7 mV from the loop's equilibrium, read through the cal latch or
+through latch A and with the top plates open or shorted, so something that
+is present only while packets flow moves the decision at the cal fire. The
+dump ends about 0.4 ns before each fire. Aux pair and preamp settling after
+the dump and the shared VBN node are the suspects. No circuit change has
+been tried yet, and the row stays in signoff/pending.
+
+1.7 Lead-ins, saved nodes and transistor count
+----------------------------------------------
+
+The whole-converter benches read codes from 174.5 ns on, once the bias has
+started at ss, and save only the nodes that their figures use. dc_levels
+fell from 1.12 to 0.84 us of simulated time and settle from 0.76 to 0.6 us.
+The N-line and dummy drivers lost their preset logic (cicar_capdrv_direct,
+cicar_capdrv_dummy) and the pin buffers went, 128 transistors in all, but
+iterations and time points rose by about 4 percent with the faster top-plate
+switching, so the rate stays near 15 CPU-minutes per simulated microsecond
+at tt (settle bench, 537 CPU-seconds for 0.6 us).
+
+1.8 Step latches set again after a clear at ss
+----------------------------------------------
+
+With the drawn slices, the settle bench at ss converted its 64.5 LSB case as
+192. All three group-a latches had been set in the frame before, and CLR
+from a kit buf_2 rose in 2.5 ns through the slices' extracted wiring and fell
+before the latches had cleared, so their hold loops set them again before
+ARM_a. CLR, CLRC and PDMP are now driven by buf_8.
+
+1.9 Drawn slices at ss (open)
+-----------------------------
+
+With the slices simulated from their extracted layout, the ss settle bench
+read four cases one code high (63.5, 127.9, 143.9 and 131.9 LSB) against one
+(143.9) with schematic slices, and dc_levels read 64 for 63 and 128 for 127.
+Every error is toward the upper code and falls before bias-good, while the
+integrators still hold their reset, so it is the uncalibrated offset of the
+drawn slices at ss together with their slower decisions (design note 4.3).
+Both rows stay within their one-code limits. The sine record at tt read two
+step-latch edges outside their arm windows (latch_strays, not bound), which
+the schematic slices never showed. Neither has been traced further.
 
 2. Capacitor network
 ====================
@@ -157,3 +208,85 @@ and 0.41 ns (done gate block bench).
 A run with a 5 ps print step aborted with "timestep too small" at the first F0
 after wake-up. Steps of 10 ps and more run, and 200 ps gives the same edge
 delays within 0.5 ps.
+
+4. Slice
+========
+
+4.1 Latch held both outputs set
+-------------------------------
+
+The hold loop of D1 needed only D1 and not CLR, so D1 = D0 = 1 held itself
+once both set inputs had fired together. Each side now has one lockout NMOS,
+gated by the other side, that both its set and its hold path pass through,
+and a PMOS from the other side's internal node pulls its output node high
+directly. Both-set then pulls both internal nodes high and collapses, and two
+set inputs high together resolve like a cross-coupled pair. The latch keeps
+26 transistors. In the latch block bench the old latch held 1.98 V on both
+outputs at ff from a both-set start, and the new one falls to 0 V. The
+comparator output inverters were not skewed: their switching point cannot be
+brought much below the NMOS threshold, and the losing output peaks at 0.12 V
+on a tie at ff.
+
+4.2 Trip search of the calibration bench
+----------------------------------------
+
+The trip ramp spanned about 3 mV one way, so a trip outside it was printed as
+the window edge. The bench now ramps over +-10 mV in 1 mV steps both ways,
+then over +-2.5 mV in 0.25 mV steps, and reports the worse direction. A trip
+beyond the fine window keeps its coarse value. A search run from a second
+deck with the integrators preset by .ic put the trip more than 1 mV away
+from the loop deck's, so the whole sample is one deck.
+
+4.3 Calibration bench phases against the drawn slice
+----------------------------------------------------
+
+On the extracted slice at ss the calreach bench stopped at its first ramp
+fire with neither latch output set. Layout capacitance slows the slice at
+ss: LATCH to CP takes 0.85 ns against 0.25 ns on the schematic (41 fF on
+CP), and the cal latch sets 2.6 to 3.2 ns after CLK against 0.7 to 1.4 ns,
+with 49 fF on CD1. That is about 1 ns over the 2 ns that the plan gives the
+comparator and latch at ss. The bench also charged the packet 1.3 ns after
+each fire and dumped it 0.4 ns after the charge, a schedule the converter
+never sets. At tt the calint's packet-switch gate H1 turns off 3.5 ns after
+PCHG falls, so the dump overlapped the charge and each fire moved the
+integrator by 16.7 mV (10 decisions for 20 mV).
+
+The bench now fires every 16 ns and follows the converter's order: charge
+after LATCH falls, clear at 8.2 ns, dump 4 ns after the charge ends. Latch A
+is read over its whole period in the trip search. The slice fixture drives
+LATCH and ARM through cicar_buf and CLR, CLRC and PDMP through buf_8, as the
+converter does. calreach then gives 47 and 46 decisions with 0.25 and
+0.34 mV left at tt and ff. At ss a fine-ramp fire within about 0.06 mV of
+the trip does not resolve before LATCH falls, and the bench stops, so the
+calreach rows and offset_cal stay in signoff/pending at ss. The 16 ns period
+costs about 1.5 times the CPU time of the old 8 ns one.
+
+4.4 Layout
+----------
+
+The first extraction left the top-row integrator units open because the
+metal-4 rail above the array was missing. The first extracted comparator had
+a zero-input trip of +9.3 mV from unbalanced wiring on its decision nodes
+(DP to XN 2.97 fF with no mirror on DN). A mirrored comparator row with the
+tail split in two brought it to -0.5 mV. At ss the range bench then saw fires
+that decided late, with 62 and 76 fF on CP and CN. A 1.7 um device pitch and
+trunks moved next to the rows gave 42 and 49 fF, and the packet nodes went
+from 26 fF of wiring to 8 fF once the packet switches were placed beside
+their capacitors.
+
+Magic extracts the 0.69 um res_high_po as res_high_po_0p69, whose model gives
+13.17 kohm for l = 26 at tt against 12.48 kohm for the generic model of the
+schematic, so the extracted loads and degeneration run 5.5 percent high.
+
+5. Crossed corners
+==================
+
+Each block's shortest bench was run once at ss with 1.98 V and -40 C, ff with
+1.62 V and 85 C, ss with res and cap low, and ff with res and cap high. Every
+block met its row there, with two exceptions. The integrator step per
+decision was 0.327 mV at ss 1.98 V and 0.44 mV at ff 1.62 V, outside the
+0.35 to 0.4 mV design target, which no row bounds. At ff, 1.62 V and 85 C
+the core converted the top-code set-up frame of the residue bench as 252,
+because the LVT top-plate PMOS leaks once a top plate rises to about 1.46 V
+and switch charge raises the top-plate common mode to about 1.0 V. This case
+is listed in signoff/pending.

@@ -48,7 +48,7 @@ nominal devices) unless it names the logic testbench.
      - Every capacitor is built from unit instances of one W and L. The
        bridge matches a unit in area and perimeter ratio.
      - dc_levels at ss and ff
-     - code error 0 at ff, 2 at ss (levels 143 and 170, open)
+     - code error 0 at ss with schematic slices, 1 with drawn slices (see L2)
    * - 4
      - The correction range falls short at ss with an undegenerated aux pair.
      - serious
@@ -67,13 +67,13 @@ nominal devices) unless it names the logic testbench.
      - moderate
      - The cleared latch state is static. RST_N and EN low clear the cal
        latches, which opens the packet switches.
-     - powerdown (idd_ua)
-     - 0.094 uA tt, 0.031 uA ss, 15.2 uA ff (open, a leak not yet found)
+     - burst (idd_ua)
+     - 1.03 uA at ff with drawn slices (see L3)
    * - 7
      - The correction walks while the bias starts.
      - moderate
      - Packets stay blocked until a bias-good count.
-     - logic testbench, wakeup
+     - logic testbench, burst
      - logic testbench, 0 failures
    * - 8
      - EN, reset and READY mode changes gave a bad DVALID code and an early
@@ -105,8 +105,9 @@ nominal devices) unless it names the logic testbench.
      - A planted settling fault in one switch cell was not caught.
      - moderate
      - The fault is planted in the buffer of step latch (2, a).
-     - not built yet (planted faults are listed as pending)
-     - none
+     - fault weak_latch_driver (the two drivers of that latch at a tenth of
+       their drive), caught by the settle bench's code error
+     - settling 5.74 ns and code error 16 at ss (schematic slices)
 
 2. Second review
 ================
@@ -143,5 +144,132 @@ Nothing was simulated for them when they were raised.
      - DVALID marked start-up codes valid, and the wake-up row ignored READY.
      - DVALID stays low until READY. wake_us is taken from EN to the first
        DVALID after which every code is within one code.
-     - wakeup, logic testbench
-     - wake_us 0.551 us at tt, ss and ff
+     - burst, logic testbench
+     - READY 64 cycles after the synchronised EN; wake_us reads codes from
+       EN on (L5)
+
+3. Review of the landed converter
+=================================
+
+The first converter that landed was read again against its netlists,
+control, benches and the operating points of a clean-clone run. The table
+below gives each finding with its fix, the run that covers it and the figure
+that run gave. Figures marked CI come from the clean-clone run recorded in
+the README, with the slices simulated from their extracted layout. The
+others come from `signoff sim` runs named in doc/design_notes.rst.
+
+.. list-table:: Findings on the landed converter
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - L1
+     - The slave latch held D1 = D0 = 1, and a near-tie could set both
+       outputs of a cal latch, which shorts VREFP to VREFN through its
+       packets.
+     - serious
+     - Set and hold paths of each side pass one lockout device gated by the
+       other side, and a set side pulls the other side's internal node high,
+       so both-set collapses.
+     - latch bench (one comparator driving one latch at 0, +-4 and +-20 uV),
+       overlaps in every whole-converter bench, calreach cal_both_set
+     - bothset 0 at tt, ss and ff; overlaps 0 in sine (tt), settle (ss, ff), dc_levels (ss) and burst (ff)
+   * - L2
+     - At ss the top plates kept about 1 percent of an F0 input step at the
+       R1 cal fire, so a rising input walked the correction and 143 and 170
+       read high.
+     - serious
+     - Top-plate PMOS 40 um, XP-XN and YP-YN shorts, SAMPLE rising two stages
+       after SAMPLE_I, Cb re-derived for the new Cp.
+     - residue bench (top_plate_residue at most 0.05 LSB), dc_levels,
+       settle near-ties 0.1 LSB below an a, b and c threshold
+     - 0.0078, 0.00067 and 0.0022 LSB at ss, tt and ff with schematic slices, 0.021 LSB at ss with drawn slices; dc_levels at ss 0 codes (schematic slices) and 1 code (drawn slices)
+   * - L3
+     - Power-down leakage at ff was 15.2 uA, spread over about 540 um of
+       minimum-length devices.
+     - serious
+     - Every PMOS that is off in power-down is high-Vt in the drivers,
+       sampling chain and done gates, and 0.25 um long in the comparator and
+       latch outputs.
+     - burst (power_down), leak bench with a current per block at every
+       corner (power_down_core at most 2.5 uA)
+     - leak bench 0.877 uA at ff (0.834 uA of it the LATCH and ARM buffers); burst 1.03 uA at ff, 0.106 uA at tt
+   * - L4
+     - The trip search spanned about 3 mV one way and printed a trip outside
+       it as the window edge.
+     - moderate
+     - Coarse search over +-10 mV, then a fine one, both directions, the
+       worse reported. The ss samples that stayed above 2 mV are not a loop
+       that stops short (design note 1.6).
+     - calibration, tests/test_trip.py (trip inside, outside and on the edge)
+     - ss seeds 7 and 8 at 5.62 and 7.13 mV on schematic slices (open); on drawn slices at ss an unresolved near-tie fire stops the search (open)
+   * - L5
+     - The power-down bench dropped EN before bias-good, and the wake-up
+       bench woke with CAL_EN low and the reset correction.
+     - moderate
+     - One burst bench converts with CAL_EN raised after bias-good until
+       packets have run, powers down with CLK running, measures the current
+       and wakes with the correction held, reading codes from EN on.
+     - burst (wake_us, idd_ua, held_mv)
+     - wake_us 0.082 us at tt and ff; held correction 2.3 mV (tt) and 3.0 mV (ff) on the integrator through the power-down
+   * - L6
+     - The whole converter ran at 18 CPU-minutes a simulated microsecond and
+       CI took about 520 CPU-minutes.
+     - moderate
+     - Lead-ins cut to the bias start-up, saved nodes limited, 128
+       transistors fewer, the 20 mV case moved to calreach.
+     - CI wall time and CPU-minutes in the README
+     - see the README for the CI run; sine 16.5 CPU-min/us at tt with drawn slices
+
+4. Review of the revised budget and verification plan
+=====================================================
+
+The revised budget and verification plan were read once more. The table
+below gives each finding and the run that now covers it.
+
+.. list-table:: Findings on the revised plan
+   :header-rows: 1
+   :widths: 4 34 30 16 16
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+     - Figure
+   * - B1
+     - A transistor cut cannot bring the converter to 10 CPU-minutes a
+       microsecond.
+     - The plan is priced at 14 CPU-minutes a microsecond. Simulated time is
+       cut instead.
+     - CI CPU-minutes in the README
+     - about 15 CPU-min/us (settle, tt, schematic slices), 16.5 with drawn slices (sine, tt)
+   * - B2
+     - Calibrated and READY after RST_N costs 5.9 us of simulation.
+     - CAL_EN rises after bias-good, so READY follows bias-good and the burst
+       bench needs 1.34 us.
+     - burst
+     - burst bench 1.34 us, 18.6 CPU-minutes at tt
+   * - B3
+     - The planted settling fault reran a long settle bench.
+     - The settle bench starts converting at 174.5 ns.
+     - fault weak_latch_driver
+     - settle 0.6 us; the fault reads code errors of 16 at ss (settling 5.74 ns)
+   * - B4
+     - No bound figure would see the transistor calibration loop once the
+       model carries the offset row.
+     - calreach bounds decisions_20mv at 128, the residual at 2 mV and the
+       cal latch both-set count at zero; overlaps bounded at zero in every
+       whole-converter bench; the latch bench bounds both-set at zero.
+     - calreach, latch, overlaps rows
+     - calreach 47 and 46 decisions, 0.25 and 0.34 mV, no both-set at tt and ff; ss open
+   * - B5
+     - Nothing showed that the top-plate ratchet of L2 was fixed.
+     - A residue bench steps the core's input by full scale at F0 and bounds
+       the top-plate difference at the R1 fire.
+     - residue
+     - 0.0078, 0.00067 and 0.0022 LSB at ss, tt and ff with schematic slices, 0.021 LSB at ss with drawn slices; dc_levels at ss 0 codes (schematic slices) and 1 code (drawn slices)

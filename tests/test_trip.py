@@ -5,8 +5,12 @@ import pytest
 
 from cicar.trip import (
     TripError,
+    both_set_count,
+    decisions_from_edges,
     decisions_from_levels,
     first_alternation,
+    ramp_inputs,
+    refine,
     read_table,
     sample_at,
     trip_point,
@@ -75,6 +79,128 @@ def test_trip_point_empty_fails():
         trip_point([], [])
 
 
+# ---- coarse and fine search ----------------------------------------------
+
+def comparator(inputs, trip):
+    return [1 if value > trip else -1 for value in inputs]
+
+
+def search(trip, span=10e-3, fine_span=2.5e-3, coarse_fires=21, fine_fires=41):
+    """Coarse then fine trip of an ideal comparator, rising then falling."""
+    results = []
+    for sign in (1, -1):
+        coarse_inputs = ramp_inputs(-sign * span, sign * span, coarse_fires)
+        coarse = trip_point(coarse_inputs, comparator(coarse_inputs, trip))
+        fine_inputs = ramp_inputs(-sign * fine_span, sign * fine_span, fine_fires)
+        results.append(refine(coarse, coarse_inputs, fine_inputs,
+                              comparator(fine_inputs, trip)))
+    return results
+
+
+def test_search_trip_inside_window():
+    rising, falling = search(1.32e-3)
+    assert rising == pytest.approx(1.3125e-3, abs=1e-9)
+    assert falling == pytest.approx(1.3125e-3, abs=1e-9)
+
+
+def test_search_negative_trip():
+    rising, falling = search(-0.66e-3)
+    assert rising == pytest.approx(-0.6875e-3, abs=1e-9)
+    assert falling == pytest.approx(-0.6875e-3, abs=1e-9)
+
+
+def test_search_trip_beyond_fine_window_keeps_coarse():
+    rising, falling = search(6.77e-3)
+    assert rising == pytest.approx(6.5e-3, abs=1e-9)
+    assert falling == pytest.approx(6.5e-3, abs=1e-9)
+    rising, falling = search(-3.2e-3)
+    assert rising == pytest.approx(-3.5e-3, abs=1e-9)
+
+
+def test_search_trip_on_window_edges():
+    # between the last two fine fires, and between the last two coarse fires
+    assert search(2.44e-3) == pytest.approx([2.4375e-3, 2.4375e-3], abs=1e-9)
+    assert search(9.96e-3) == pytest.approx([9.5e-3, 9.5e-3], abs=1e-9)
+
+
+def test_search_trip_outside_window_fails():
+    with pytest.raises(TripError, match="no decision change"):
+        search(12e-3)
+    with pytest.raises(TripError, match="no decision change"):
+        search(-10.5e-3)
+
+
+def test_search_worst_of_both_directions():
+    # a comparator with hysteresis trips at 1.32 mV rising and 0.91 mV falling
+    up = ramp_inputs(-2.5e-3, 2.5e-3, 41)
+    down = ramp_inputs(2.5e-3, -2.5e-3, 41)
+    trips = [trip_point(up, comparator(up, 1.32e-3)), trip_point(down, comparator(down, 0.91e-3))]
+    assert trips == pytest.approx([1.3125e-3, 0.9375e-3], abs=1e-9)
+    assert max(trips, key=abs) == pytest.approx(1.3125e-3, abs=1e-9)
+    assert max(reversed(trips), key=abs) == pytest.approx(1.3125e-3, abs=1e-9)
+
+
+def test_refine_disagreeing_searches_fail():
+    coarse_inputs = ramp_inputs(-10e-3, 10e-3, 21)
+    fine_inputs = ramp_inputs(-2.5e-3, 2.5e-3, 41)
+    # the fine ramp says the trip is above 2.5 mV, the coarse one says 0.5 mV
+    with pytest.raises(TripError, match="disagree|coarse trip is"):
+        refine(0.5e-3, coarse_inputs, fine_inputs, [-1] * 41)
+    with pytest.raises(TripError, match="coarse trip is"):
+        refine(-0.5e-3, coarse_inputs, fine_inputs, [1] * 41)
+
+
+def test_search_garbled_input_fails():
+    inputs = ramp_inputs(-10e-3, 10e-3, 21)
+    inputs[7] = float("nan")
+    with pytest.raises(TripError, match="not finite"):
+        trip_point(inputs, comparator(ramp_inputs(-10e-3, 10e-3, 21), 0.0))
+    fine_inputs = ramp_inputs(-2.5e-3, 2.5e-3, 41)
+    garbled = comparator(fine_inputs, 0.0)
+    garbled[5] = 0
+    with pytest.raises(TripError, match="not \\+1 or -1"):
+        refine(0.0, ramp_inputs(-10e-3, 10e-3, 21), fine_inputs, garbled)
+    with pytest.raises(TripError, match="not a number"):
+        refine("0.5e-3", ramp_inputs(-10e-3, 10e-3, 21), fine_inputs, [1] * 41)
+    with pytest.raises(TripError, match="two different ends"):
+        ramp_inputs(1e-3, 1e-3, 21)
+
+
+# ---- both-set count ----------------------------------------------------
+
+TIMES = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+
+
+def test_both_set_count_one_overlap():
+    d1 = [0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0]
+    d0 = [0.0, 0.0, 1.2, 0.0, 0.0, 0.0, 0.0, 0.0]
+    assert both_set_count(TIMES, d1, d0, [(0.5, 3.5), (4.5, 6.5)], 0.9) == 1
+    # either output may be the one that rises second
+    assert both_set_count(TIMES, d0, d1, [(0.5, 3.5), (4.5, 6.5)], 0.9) == 1
+
+
+def test_both_set_count_below_threshold():
+    d1 = [0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0]
+    d0 = [0.0, 0.0, 0.8, 0.0, 0.0, 0.0, 0.0, 0.0]
+    assert both_set_count(TIMES, d1, d0, [(0.5, 3.5), (4.5, 6.5)], 0.9) == 0
+
+
+def test_both_set_count_each_window():
+    d1 = [1.8] * 8
+    d0 = [1.8] * 8
+    assert both_set_count(TIMES, d1, d0, [(0.0, 1.0), (2.0, 3.0), (5.0, 7.0)], 0.9) == 3
+
+
+def test_both_set_count_window_outside_fails():
+    with pytest.raises(TripError, match="outside"):
+        both_set_count(TIMES, [0.0] * 8, [0.0] * 8, [(6.5, 8.5)], 0.9)
+
+
+def test_both_set_count_short_column_fails():
+    with pytest.raises(TripError, match="differ in length"):
+        both_set_count(TIMES, [0.0] * 7, [0.0] * 8, [(0.5, 1.5)], 0.9)
+
+
 # ---- decisions ---------------------------------------------------------
 
 def test_decisions_from_levels():
@@ -96,6 +222,41 @@ def test_decisions_from_levels_both_set_fails():
 def test_decisions_from_levels_nan_fails():
     with pytest.raises(TripError, match="not finite"):
         decisions_from_levels([float("nan")], [0.0], 0.9)
+
+
+EDGE_TIMES = [index * 0.5 for index in range(25)]
+EDGE_WINDOWS = [(0.0, 5.5), (6.0, 11.5)]
+
+
+def test_decisions_from_edges_late_decision():
+    high = [1.8 if 4.5 <= time <= 5.0 else 0.0 for time in EDGE_TIMES]
+    low = [1.8 if 7.0 <= time <= 9.0 else 0.0 for time in EDGE_TIMES]
+    assert decisions_from_edges(EDGE_TIMES, high, low, EDGE_WINDOWS, 0.9) == [1, -1]
+
+
+def test_decisions_from_edges_undecided_fails():
+    high = [1.8 if 1.0 <= time <= 3.0 else 0.0 for time in EDGE_TIMES]
+    with pytest.raises(TripError, match="fire 1: .* neither set"):
+        decisions_from_edges(EDGE_TIMES, high, [0.0] * 25, EDGE_WINDOWS, 0.9)
+
+
+def test_decisions_from_edges_both_ways_fails():
+    high = [1.8 if 1.0 <= time <= 2.0 else 0.0 for time in EDGE_TIMES]
+    low = [1.8 if 3.0 <= time <= 4.0 or 7.0 <= time <= 8.0 else 0.0 for time in EDGE_TIMES]
+    with pytest.raises(TripError, match="fire 0: .* set both ways"):
+        decisions_from_edges(EDGE_TIMES, high, low, EDGE_WINDOWS, 0.9)
+
+
+def test_decisions_from_edges_not_clear_at_fire_fails():
+    high = [1.8 if 1.0 <= time <= 6.5 else 0.0 for time in EDGE_TIMES]
+    low = [1.8 if 7.0 <= time <= 8.0 else 0.0 for time in EDGE_TIMES]
+    with pytest.raises(TripError, match="fire 1: .* not clear"):
+        decisions_from_edges(EDGE_TIMES, high, low, EDGE_WINDOWS, 0.9)
+
+
+def test_decisions_from_edges_window_outside_fails():
+    with pytest.raises(TripError, match="outside"):
+        decisions_from_edges(EDGE_TIMES, [0.0] * 25, [0.0] * 25, [(10.0, 13.0)], 0.9)
 
 
 # ---- calibration figures -----------------------------------------------

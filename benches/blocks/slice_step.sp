@@ -4,8 +4,9 @@
 * ----------------------------------------------------------------------
 * A slice with 10 mV in series with INP leaves integrator reset and takes
 * six decisions, all one way. The differential integrator step of the
-* first decision, times the aux gain of a separate preamplifier found by
-* nulling its output, is the input-referred step at reset.
+* first decision, times the aux gain of a separate preamplifier (its output
+* per aux volt over its output per input volt), is the input-referred step
+* at reset.
 .include $ROOT/cells/cicar_slice.spice
 .include $ROOT/benches/blocks/slice_fixture.sp
 

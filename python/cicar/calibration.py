@@ -1,34 +1,27 @@
 # ----------------------------------------------------------------------
-# calibration.py          offset calibration testbench of three slices
+# calibration.py          offset calibration testbench of one slice
 # ----------------------------------------------------------------------
-"""Offset calibration testbench.
+"""Offset calibration testbench: run as ``python3 -m cicar.calibration``.
 
-Run from the project root as ``python3 -m cicar.calibration`` with the
-signoff environment set. Two decks are written and simulated in
-$SIGNOFF_DIR:
-
-* three slices with their own mismatch calibrate for 128 decisions from a
-  mid-rail integrator reset, then calibration is frozen and a slow
-  differential ramp finds each comparator's trip point (offset_mv);
-* one slice with 20 mV in series with its input calibrates from reset
-  (decisions_20mv).
-
-decisions_20mv counts the decisions from reset up to the first one that
-differs from its predecessor, that is until the correction has reached the
-forced offset to within one step.
+One slice, with its own mismatch draw, calibrates for 128 decisions from a
+mid-rail integrator reset. Calibration is then frozen and the trip point is
+searched in the same
+deck, first over +-10 mV in 1 mV steps and then over +-2.5 mV in 0.25 mV
+steps, each time rising and falling. A trip beyond the fine window keeps
+its coarse value. The figure is the worse of the two directions.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
+from cicar.deckrun import BenchError, defined_subckts, kit_cells, simulate
 from cicar.trip import (
     TripError,
+    decisions_from_edges,
     decisions_from_levels,
-    first_alternation,
     read_table,
+    refine,
     sample_at,
     trip_point,
     worst_magnitude,
@@ -38,24 +31,25 @@ from cicar.trip import (
 # Timing
 # ----------------------------------------------------------------------
 
-PERIOD = 8e-9             # one fire per clock period
+PERIOD = 16e-9            # one fire per period, CLK high 3.9 ns
 FIRST_EDGE = 40e-9        # first LATCH edge, two fires before calibration
 CAL_START = FIRST_EDGE + 2 * PERIOD
+CHARGE_START = 4.3e-9     # packet charge after its fire, once LATCH has fallen
+CHARGE_WIDTH = 3.5e-9
+CLEAR_START = 8.2e-9      # cal and step latch clear after the fire
+DUMP_START = 12.2e-9      # packet dump after the fire, 4 ns after the charge
 CAL_FIRES = 128
-RAMP_FIRES = 31
-RAMP_SPAN = 6e-3          # differential input window, centred on zero
-FORCED_FIRES = 128
-FORCED_OFFSET = 20e-3
+COARSE_FIRES = 21         # fires of one coarse ramp, 1 mV apart
+COARSE_SPAN = 10e-3       # coarse window, each side of zero
+FINE_FIRES = 21           # fires of one fine ramp, 0.25 mV apart
+FINE_SPAN = 2.5e-3        # fine window, each side of zero
 COUPLING = 0.85           # top-plate share of a bottom-plate step
-STROBE = 3e-9             # decision read this long after its fire
+STROBE = CHARGE_START     # cal decision read as the packet charge starts
 INPUT_LEAD = 0.2e-9       # input read this long before its fire
 
 SLICE_LEAVES = ["cicar_preamp", "cicar_comp", "cicar_latch", "cicar_calint"]
-KIT_CELLS = ["clkbuf_4", "and2_1", "or2b_1", "buf_1", "buf_2", "buf_4", "inv_2"]
-
-
-class BenchError(RuntimeError):
-    """The bench could not run or a simulation failed."""
+FIXTURE_LEAVES = ["cicar_topsw", "cicar_buf"]
+KIT_CELLS = ["clkbuf_4", "and2_1", "or2b_1", "buf_1", "buf_2", "buf_8", "inv_2"]
 
 
 def fire_time(index):
@@ -67,34 +61,11 @@ def fire_time(index):
 # Deck
 # ----------------------------------------------------------------------
 
-def defined_subckts(path):
-    text = Path(path).read_text()
-    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
-
-
-def kit_cells(pdk_root, names, target):
-    """Copy the few kit standard cells the fixture uses into target."""
-    library = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    try:
-        text = library.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the kit cell library {library}: {error.strerror}") from error
-    blocks = []
-    for name in names:
-        match = re.search(
-            rf"^\.subckt sky130_fd_sc_hd__{name} .*?^\.ends", text, re.M | re.S | re.I
-        )
-        if not match:
-            raise BenchError(f"kit cell sky130_fd_sc_hd__{name} not found in {library}")
-        blocks.append(match.group(0))
-    Path(target).write_text("\n".join(blocks) + "\n")
-
-
 def includes(root, header, netlist, kit):
     """Include lines: signoff's header and cells, then whatever they lack."""
     have = defined_subckts(netlist)
     lines = [f".include {header}", f".include {netlist}", f".include {kit}"]
-    needed = ["cicar_bias", "cicar_slice"]
+    needed = ["cicar_bias", "cicar_slice"] + FIXTURE_LEAVES
     if "cicar_slice" not in have:
         needed += SLICE_LEAVES
     for name in needed:
@@ -108,10 +79,38 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
 
 
-def deck(title, include_lines, slices, fires, ramp, save, data_file, stop):
-    """One calibration deck. slices: list of (name, series offset)."""
-    last = fire_time(fires - 1)
-    freeze = last + 7.9e-9
+def ramp_schedule(first, ramps):
+    """Fire indices and input ends of consecutive ramps starting at fire first.
+
+    ramps: (fires, start value, end value) for each ramp.
+    """
+    schedule = []
+    for fires, low, high in ramps:
+        schedule.append((first, first + fires - 1, low, high))
+        first += fires
+    return schedule
+
+
+def bottom_plates(name, schedule):
+    """Differential bottom-plate sources of one slice for its ramps."""
+    half = 0.5 / COUPLING
+    if not schedule:
+        return [f"VBP{name} bpp{name} 0 {{vcm}}", f"VBN{name} bpn{name} 0 {{vcm}}"]
+    points = [(0, 0.0), (fire_time(schedule[0][0]) - 1.6e-9, 0.0)]
+    for start, end, low, high in schedule:
+        points += [(fire_time(start) - 1.5e-9, low), (fire_time(end), high)]
+    positive = [(time, f"{{vcm+{half * value:.6g}}}") for time, value in points]
+    negative = [(time, f"{{vcm-{half * value:.6g}}}") for time, value in points]
+    return [f"VBP{name} bpp{name} 0 " + pwl(positive), f"VBN{name} bpn{name} 0 " + pwl(negative)]
+
+
+def deck(title, include_lines, slices, fires, ramps, save, data_file, stop):
+    """One calibration deck.
+
+    slices: (name, series offset) pairs; fires: calibration decisions from
+    reset; ramps: per slice, the schedule of its trip ramps (empty keeps the
+    top plates shorted).
+    """
     lines = [title] + include_lines + [
         "",
         "* supplies and references",
@@ -134,41 +133,38 @@ def deck(title, include_lines, slices, fires, ramp, save, data_file, stop):
         "",
         "* clock and phases",
         f"VCLK clk 0 PULSE(0 {{vdd}} {FIRST_EDGE:.6g} 100p 100p 3.9n {PERIOD:.6g})",
-        "* packet phases start with the first decision, so nothing is dumped in reset",
-        f"VPCH pclk 0 PULSE(0 {{vdd}} {CAL_START + 1.3e-9:.6g} 100p 100p 2.5n {PERIOD:.6g} {fires})",
-        f"VPDM dclk 0 PULSE(0 {{vdd}} {CAL_START + 4.3e-9:.6g} 100p 100p 3.3n {PERIOD:.6g} {fires})",
-        f"VCLR cclk 0 PULSE(0 {{vdd}} {FIRST_EDGE + 4.2e-9:.6g} 100p 100p 3.3n {PERIOD:.6g})",
+        f"VCLR cclk 0 PULSE(0 {{vdd}} {FIRST_EDGE + CLEAR_START:.6g} 100p 100p 3.3n {PERIOD:.6g})",
+    ]
+    freeze = fire_time(fires - 1) + PERIOD - 0.1e-9
+    lines += [
+        "* packet phases start with the first decision, so nothing is dumped in reset.",
+        "* As in the converter, the packet charges after the decision and is dumped",
+        "* 4 ns after its charge ends, once the slow packet switch gates have opened.",
+        f"VPCH pclk 0 PULSE(0 {{vdd}} {CAL_START + CHARGE_START:.6g} 100p 100p"
+        f" {CHARGE_WIDTH:.6g} {PERIOD:.6g} {fires})",
+        f"VPDM dclk 0 PULSE(0 {{vdd}} {CAL_START + DUMP_START:.6g} 100p 100p 3.3n"
+        f" {PERIOD:.6g} {fires})",
         "* integrator reset over two warm-up fires, released before the first dump",
-        "VRST rstp 0 " + pwl([(0, "{vdd}"), (fire_time(0) + 2e-9, "{vdd}"), (fire_time(0) + 2.1e-9, 0)]),
+        "VRST rstp 0 " + pwl([(0, "{vdd}"), (fire_time(0) + 2e-9, "{vdd}"),
+                              (fire_time(0) + 2.1e-9, 0)]),
         "* the cal latch is cleared at the operating point; packets flow until the",
         "* last decision is dumped, then stay blocked",
         "VSCA selcal 0 " + pwl([(0, 0), (FIRST_EDGE - 3e-9, 0), (FIRST_EDGE - 2.9e-9, "{vdd}"),
                                 (freeze, "{vdd}"), (freeze + 0.1e-9, 0)]),
     ]
-    if ramp:
-        first = fires + 1
-        start = fire_time(first)
-        end = fire_time(first + RAMP_FIRES - 1)
-        half = 0.5 / COUPLING
-        low, high = -RAMP_SPAN / 2, RAMP_SPAN / 2
+    starts = [schedule[0][0] for schedule in ramps.values() if schedule]
+    if starts:
+        start = fire_time(min(starts))
         lines += [
-            "* trip ramp into latch A with the top plates open",
+            "* latch A listens and the top plates stay open from the first ramp on",
             "VSLA sela 0 " + pwl([(0, 0), (start - 3e-9, 0), (start - 2.9e-9, "{vdd}")]),
             "VSMP samp 0 " + pwl([(0, "{vdd}"), (start - 2.5e-9, "{vdd}"), (start - 2.4e-9, 0)]),
-            "VBPP bpp 0 " + pwl([(0, "{vcm}"), (start - 1.6e-9, "{vcm}"),
-                                 (start - 1.5e-9, f"{{vcm+{half * low:.6g}}}"),
-                                 (end, f"{{vcm+{half * high:.6g}}}")]),
-            "VBPN bpn 0 " + pwl([(0, "{vcm}"), (start - 1.6e-9, "{vcm}"),
-                                 (start - 1.5e-9, f"{{vcm-{half * low:.6g}}}"),
-                                 (end, f"{{vcm-{half * high:.6g}}}")]),
         ]
     else:
-        lines += [
-            "VSLA sela 0 0",
-            "VSMP samp 0 {vdd}",
-            "VBPP bpp 0 {vcm}",
-            "VBPN bpn 0 {vcm}",
-        ]
+        lines += ["VSLA sela 0 0", "VSMP samp 0 {vdd}"]
+    lines += ["", "* bottom plates, differential around VCM"]
+    for name, _ in slices:
+        lines += bottom_plates(name, ramps.get(name, []))
     lines += [
         "",
         "* shared control gates and the slices",
@@ -177,8 +173,8 @@ def deck(title, include_lines, slices, fires, ramp, save, data_file, stop):
     ]
     for name, offset in slices:
         lines += [
-            f"X{name} latch armcal arma pchg pdmp clrc clr rsti sampt samptb bpp bpn vbn"
-            f" vrefp vrefn vcm q1{name} q0{name} vdda vddd 0 slice_fixture_cal vos={offset:.6g}",
+            f"X{name} latch armcal arma pchg pdmp clrc clr rsti sampt samptb bpp{name} bpn{name} vbn"
+            f" vrefp vrefn vcm q1{name} q0{name} vdda vddd 0 slice_fixture vos={offset:.6g}",
         ]
     lines += [
         "",
@@ -191,6 +187,7 @@ def deck(title, include_lines, slices, fires, ramp, save, data_file, stop):
         "save " + " ".join(save),
         f"tran 1n {stop:.6g}",
         f"wrdata {data_file} " + " ".join(save),
+        "rusage all",
         ".endc",
         ".end",
         "",
@@ -202,42 +199,54 @@ def deck(title, include_lines, slices, fires, ramp, save, data_file, stop):
 # Simulation
 # ----------------------------------------------------------------------
 
-def simulate(workdir, name, text):
-    deck_path = Path(workdir) / f"{name}.sp"
-    log_path = Path(workdir) / f"{name}.log"
-    deck_path.write_text(text)
-    with open(log_path, "w") as log:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log, stderr=subprocess.STDOUT
-        )
-    log_text = log_path.read_text(errors="replace")
-    failed = [
-        line for line in log_text.splitlines()
-        if re.search(r"^\s*error|simulation\(s\) aborted|timestep too small|singular matrix", line, re.I)
-        and "warning" not in line.lower()
-    ]
-    if result.returncode != 0 or failed:
-        detail = failed[0] if failed else f"ngspice exit status {result.returncode}"
-        raise BenchError(f"{name}: simulation failed ({detail}), see {log_path}")
-
-
-def columns(rows, count):
-    """Split wrdata rows (time, value pairs) into a time list and value lists."""
+def waveforms(path, names):
+    """Time and one value list per saved vector from a wrdata table."""
+    rows = read_table(path, 2 * len(names))
     times = [row[0] for row in rows]
-    return times, [[row[2 * index + 1] for row in rows] for index in range(count)]
+    return times, {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(names)}
 
 
-def stream(times, high, low, fires, first, threshold):
-    levels_high = [sample_at(times, high, fire_time(first + k) + STROBE) for k in range(fires)]
-    levels_low = [sample_at(times, low, fire_time(first + k) + STROBE) for k in range(fires)]
+def stream(times, high, low, first, count, threshold):
+    levels_high = [sample_at(times, high, fire_time(first + k) + STROBE) for k in range(count)]
+    levels_low = [sample_at(times, low, fire_time(first + k) + STROBE) for k in range(count)]
     return decisions_from_levels(levels_high, levels_low, threshold)
 
 
-# ----------------------------------------------------------------------
-# Main
-# ----------------------------------------------------------------------
+def ramp_stream(times, values, name, segment, threshold):
+    """Inputs and decisions of one slice over one ramp of its schedule.
 
-def run():
+    Latch A is read over the whole period of each fire, not at a strobe,
+    because near the trip the comparator can resolve after CLK falls and the
+    latch holds that decision until its clear. Only the sign matters here.
+    """
+    start, end, _, _ = segment
+    count = end - start + 1
+    windows = [(fire_time(start + k), fire_time(start + k + 1) - 0.1e-9) for k in range(count)]
+    decisions = decisions_from_edges(times, values[f"v(q1{name})"], values[f"v(q0{name})"],
+                                     windows, threshold)
+    inputs = [
+        sample_at(times, values[f"v(x{name}.xp)"], fire_time(start + k) - INPUT_LEAD)
+        - sample_at(times, values[f"v(x{name}.xn)"], fire_time(start + k) - INPUT_LEAD)
+        for k in range(count)
+    ]
+    return inputs, decisions
+
+
+def ramp_trip(times, values, name, segment, threshold):
+    """Trip point of one slice over one ramp of its schedule."""
+    inputs, decisions = ramp_stream(times, values, name, segment, threshold)
+    try:
+        return trip_point(inputs, decisions), inputs
+    except TripError as error:
+        raise TripError(f"slice {name}, fires {segment[0]} to {segment[1]}: {error}") from error
+
+
+def trip_saves(name):
+    return [f"v(q1{name})", f"v(q0{name})", f"v(x{name}.xp)", f"v(x{name}.xn)"]
+
+
+def setup():
+    """Signoff environment, kit cells and include lines of every deck."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -246,57 +255,63 @@ def run():
         pdk_root = os.environ["PDK_ROOT"]
     except KeyError as error:
         raise BenchError(f"environment variable {error.args[0]} is not set")
-    root = str(Path.cwd())
-    threshold = vdd / 2
+    except ValueError as error:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {error}")
     kit = str(Path(workdir) / "kit_cells.spice")
     kit_cells(pdk_root, KIT_CELLS, kit)
-    include_lines = includes(root, header, netlist, kit)
+    return workdir, vdd, includes(str(Path.cwd()), header, netlist, kit)
 
-    # three slices, natural offsets
-    names = ["s1", "s2", "s3"]
-    save = []
+
+def calibrate_and_search(workdir, vdd, include_lines, slices, tag, extra_save=()):
+    """Calibrate from reset, then coarse and fine trip searches both ways.
+
+    Returns the waveforms of the deck and, per slice, the worse of its
+    rising and falling trips.
+    """
+    threshold = vdd / 2
+    names = [name for name, _ in slices]
+    schedule = ramp_schedule(CAL_FIRES + 1, [
+        (COARSE_FIRES, -COARSE_SPAN, COARSE_SPAN), (COARSE_FIRES, COARSE_SPAN, -COARSE_SPAN),
+        (FINE_FIRES, -FINE_SPAN, FINE_SPAN), (FINE_FIRES, FINE_SPAN, -FINE_SPAN)])
+    save = list(extra_save)
     for name in names:
-        save += [f"v(q1{name})", f"v(q0{name})", f"v(x{name}.inps)", f"v(x{name}.xn)"]
-    stop = fire_time(CAL_FIRES + 1 + RAMP_FIRES) + 2e-9
-    simulate(workdir, "calibration", deck(
-        "* CICAR offset calibration, three slices", include_lines,
-        [(name, 0.0) for name in names], CAL_FIRES, True, save, "calibration.dat", stop))
-    rows = read_table(Path(workdir) / "calibration.dat", 2 * len(save))
-    times, values = columns(rows, len(save))
-    first = CAL_FIRES + 1
-    offsets = []
-    for index, name in enumerate(names):
-        high, low, inp, inn = values[4 * index:4 * index + 4]
-        decisions = stream(times, high, low, RAMP_FIRES, first, threshold)
-        inputs = [
-            sample_at(times, inp, fire_time(first + k) - INPUT_LEAD)
-            - sample_at(times, inn, fire_time(first + k) - INPUT_LEAD)
-            for k in range(RAMP_FIRES)
-        ]
-        try:
-            trip = trip_point(inputs, decisions)
-        except TripError as error:
-            edge = max(abs(inputs[0]), abs(inputs[-1]))
-            print(f"note: slice {name}: {error}; its offset is printed as the "
-                  f"window edge {edge * 1e3:.2f} mV, a lower bound")
-            trip = edge
-        print(f"offset_{name}_mv = {trip * 1e3:.4f}")
-        offsets.append(trip)
-    print(f"offset_mv = {worst_magnitude(offsets) * 1e3:.4f}")
+        save += trip_saves(name)
+    stop = fire_time(schedule[-1][1]) + PERIOD
+    simulate(workdir, tag, deck(
+        f"* CICAR offset calibration, {tag}", include_lines, slices, CAL_FIRES,
+        {name: schedule for name in names}, save, f"{tag}.dat", stop))
+    times, values = waveforms(Path(workdir) / f"{tag}.dat", save)
 
-    # one slice with 20 mV forced in its input path
-    save = ["v(xf.xs.cd1)", "v(xf.xs.cd0)"]
-    stop = fire_time(FORCED_FIRES) + 2e-9
-    simulate(workdir, "calibration_forced", deck(
-        "* CICAR offset calibration, 20 mV forced", include_lines,
-        [("f", FORCED_OFFSET)], FORCED_FIRES, False, save, "calibration_forced.dat", stop))
-    rows = read_table(Path(workdir) / "calibration_forced.dat", 2 * len(save))
-    times, (high, low) = columns(rows, 2)
-    decisions = stream(times, high, low, FORCED_FIRES, 0, threshold)
-    try:
-        print(f"decisions_20mv = {first_alternation(decisions)}")
-    except TripError as error:
-        print(f"note: 20 mV not reached: {error}")
+    offsets = {}
+    for name in names:
+        trips = []
+        for coarse_segment, fine_segment in zip(schedule[:2], schedule[2:]):
+            coarse, coarse_inputs = ramp_trip(times, values, name, coarse_segment, threshold)
+            fine_inputs, fine_decisions = ramp_stream(times, values, name, fine_segment, threshold)
+            try:
+                trips.append(refine(coarse, coarse_inputs, fine_inputs, fine_decisions))
+            except TripError as error:
+                raise TripError(f"slice {name}: {error}") from error
+        print(f"note: slice {name}: trips {trips[0] * 1e3:.4f} mV rising, "
+              f"{trips[1] * 1e3:.4f} mV falling")
+        offsets[name] = max(trips, key=abs)
+    return times, values, offsets
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def run():
+    workdir, vdd, include_lines = setup()
+    # One slice a sample: three drawn slices with the 16 ns phases cost about
+    # 20 CPU-minutes a sample, which the ten samples at three corners cannot
+    # afford within the time CI has.
+    slices = [("s1", 0.0)]
+    _, _, offsets = calibrate_and_search(workdir, vdd, include_lines, slices, "calibration")
+    for name, _ in slices:
+        print(f"offset_{name}_mv = {offsets[name] * 1e3:.4f}")
+    print(f"offset_mv = {worst_magnitude(offsets.values()) * 1e3:.4f}")
 
 
 def main():

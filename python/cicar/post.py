@@ -62,6 +62,41 @@ def latch_strays(data, threshold):
     return strays
 
 
+def latch_pairs():
+    """(D1, D0) columns of every step latch and of the three cal latches."""
+    pairs = []
+    for group in "abcd":
+        for comparator in (1, 2, 3):
+            pairs.append((f"v(xdut.q_{group}{comparator})", f"v(xdut.xcore.d0_{group}{comparator})"))
+    for comparator in (1, 2, 3):
+        pairs.append((f"v(xdut.xcore.xslice{comparator}.cd1)", f"v(xdut.xcore.xslice{comparator}.cd0)"))
+    return pairs
+
+
+def both_set_count(time, d1, d0, threshold, after):
+    """Intervals after a given time in which D1 and D0 are both high."""
+    both = ((np.asarray(d1) > threshold) & (np.asarray(d0) > threshold)).astype(float)
+    starts = crossings(time, both, 0.5, "rise")
+    count = int(np.count_nonzero(starts > after))
+    if both[min(np.searchsorted(time, after), both.size - 1)] > 0.5:
+        count += 1
+    return count
+
+
+def overlaps(data, threshold):
+    """D1 and D0 overlaps of every latch, counted from the end of the first clear.
+
+    Latches may come out of the operating point with both outputs set, so
+    the count starts when CLR first falls.
+    """
+    time = column(data, "time")
+    falls = crossings(time, column(data, "v(xdut.clr)"), threshold, "fall")
+    if falls.size == 0:
+        raise WaveformError("CLR never falls, so no latch leaves its clear")
+    return sum(both_set_count(time, column(data, d1), column(data, d0), threshold, falls[0])
+               for d1, d0 in latch_pairs())
+
+
 def run_sine(data, args):
     instants, _, codes = conversions(data, args.threshold, args.after)
     if codes.size < args.samples:
@@ -70,6 +105,7 @@ def run_sine(data, args):
     np.savetxt(os.path.join(args.folder, "sine_codes.txt"), record, fmt="%d")
     print(f"sndr_db = {sndr_db(record, args.cycles):.3f}")
     print(f"latch_strays = {latch_strays(data, args.threshold)}")
+    print(f"overlaps = {overlaps(data, args.threshold)}")
 
 
 def run_dc_levels(data, args):
@@ -85,28 +121,40 @@ def run_dc_levels(data, args):
         print(f"level {level:3d}: code {got:3d}")
     print(f"code_error_max = {max(errors)}")
     print(f"latch_strays = {latch_strays(data, args.threshold)}")
+    print(f"overlaps = {overlaps(data, args.threshold)}")
 
 
-def run_wakeup(data, args):
-    time = column(data, "time")
-    strobes = codes_mod.strobe_centres(time, column(data, "v(dvalid)"), args.threshold)
-    strobes = strobes[strobes > args.enable]
-    if strobes.size < args.settled:
-        raise WaveformError(f"only {strobes.size} DVALID strobes after enable")
-    codes = codes_mod.codes_at(data, strobes, args.threshold)
-    good = np.abs(codes - args.code) <= 1
-    if not good[-args.settled:].all():
-        raise WaveformError(f"the last {args.settled} codes are not all within one code of {args.code}")
-    first = len(good)
+def wake_time(read_times, codes, code, settled):
+    """Read time of the first code after which every code is within one code.
+
+    Times count from the enable edge. At least `settled` good codes must end
+    the record, so a record that never settles raises.
+    """
+    good = np.abs(np.asarray(codes) - code) <= 1
+    if good.size < settled or not good[-settled:].all():
+        raise WaveformError(f"the last {settled} codes are not all within one code of {code}")
+    first = good.size
     while first > 0 and good[first - 1]:
         first -= 1
-    print(f"first_codes = {' '.join(str(c) for c in codes[:6])}")
-    print(f"wake_us = {(strobes[first] - args.enable) * 1e6:.4f}")
+    return read_times[first]
+
+
+def run_burst(data, args):
+    time = column(data, "time")
+    instants = sampling_instants(data, args.threshold, args.enable)
+    instants = instants[instants + READ_DELAY < time[-1]]
+    if instants.size == 0:
+        raise WaveformError("no complete conversion after the enable edge")
+    codes = codes_mod.codes_at(data, instants + READ_DELAY, args.threshold)
+    wake = wake_time(instants + READ_DELAY - args.enable, codes, args.code, args.settled)
+    print(f"codes after enable: {' '.join(str(c) for c in codes)}")
+    print(f"wake_us = {wake * 1e6:.4f}")
+    print(f"overlaps = {overlaps(data, args.threshold)}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["sine", "dc_levels", "wakeup"])
+    parser.add_argument("bench", choices=["sine", "dc_levels", "burst"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file")
     parser.add_argument("--threshold", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2)
@@ -115,7 +163,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=7)
     parser.add_argument("--levels", type=int, nargs="+",
                         default=[3, 20, 47, 63, 64, 79, 100, 127, 128, 143, 170, 191, 192, 207, 234, 252])
-    parser.add_argument("--enable", type=float, default=0.0)
+    parser.add_argument("--enable", type=float, default=0.0, help="enable edge of the wake, s")
     parser.add_argument("--code", type=int, default=127)
     parser.add_argument("--settled", type=int, default=4)
     args = parser.parse_args(argv)
@@ -123,7 +171,7 @@ def main(argv=None):
     path = args.file or os.path.join(args.folder, f"{args.bench}.txt")
     try:
         data = read(path)
-        {"sine": run_sine, "dc_levels": run_dc_levels, "wakeup": run_wakeup}[args.bench](data, args)
+        {"sine": run_sine, "dc_levels": run_dc_levels, "burst": run_burst}[args.bench](data, args)
     except (WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

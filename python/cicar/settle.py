@@ -18,7 +18,7 @@ import sys
 import numpy as np
 
 from .edges import crossings
-from .post import LSB, conversions
+from .post import LSB, conversions, overlaps
 from .wrdata import WaveformError, column, read
 
 GROUPS = "abcd"
@@ -58,8 +58,8 @@ def main(argv=None):
     parser.add_argument("--threshold", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2)
     parser.add_argument("--attenuation", type=float, default=0.85)
     parser.add_argument("--cases", type=float, nargs="+",
-                        default=[63.5, 128.5, 192.5, 64.5, 128.1, 144.1, 132.1])
-    parser.add_argument("--near-ties", type=int, default=3)
+                        default=[63.5, 128.5, 192.5, 64.5, 128.1, 144.1, 132.1, 127.9, 143.9, 131.9])
+    parser.add_argument("--near-ties", type=int, default=6)
     parser.add_argument("--state1-case", type=float, default=64.5)
     args = parser.parse_args(argv)
 
@@ -73,6 +73,7 @@ def main(argv=None):
 
         worst = 0.0
         near_tie_errors = 0
+        code_error_max = 0
         for number, case in enumerate(args.cases):
             centre = -0.8 + case * LSB
             hits = np.flatnonzero(np.abs(vdiff - centre) < 0.02 * LSB)
@@ -81,8 +82,10 @@ def main(argv=None):
             index = hits[-1]
             sample = instants[index]
             expected = int(np.floor(case))
-            print(f"case {case:6.1f} LSB: code {codes[index]:3d}, expected {expected}")
-            if number >= len(args.cases) - args.near_ties and codes[index] != expected:
+            error = abs(int(codes[index]) - expected)
+            code_error_max = max(code_error_max, error)
+            print(f"case {case:6.1f} LSB: code {codes[index]:3d}, expected {expected}, error {error}")
+            if number >= len(args.cases) - args.near_ties and error:
                 near_tie_errors += 1
 
             steps = []
@@ -104,6 +107,8 @@ def main(argv=None):
 
         print(f"settle_ns = {worst * 1e9:.3f}")
         print(f"near_tie_errors = {near_tie_errors}")
+        print(f"code_error_max = {code_error_max}")
+        print(f"overlaps = {overlaps(data, args.threshold)}")
     except (WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

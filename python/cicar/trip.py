@@ -3,9 +3,8 @@
 # ----------------------------------------------------------------------
 """Trip points, offsets and calibration counts from comparator decisions.
 
-A decision stream holds one decision per comparator fire, +1 where the
-comparator read its input as positive (D1) and -1 where it read negative
-(D0). Inputs are the differential input (volts) at each fire.
+A decision is +1 where the comparator read its input as positive (D1) and
+-1 where it read negative (D0); inputs are differential volts at each fire.
 """
 
 import math
@@ -38,6 +37,39 @@ def decisions_from_levels(high, low, threshold):
         if set1 == set0:
             state = "both set" if set1 else "neither set"
             raise TripError(f"fire {index}: D1={d1:.3g} V, D0={d0:.3g} V, {state}")
+        decisions.append(1 if set1 else -1)
+    return decisions
+
+
+def decisions_from_edges(times, high, low, windows, threshold):
+    """Turn D1 and D0 waveforms into +1 / -1 decisions, one per window.
+
+    windows: (fire, end) pairs. Both outputs must be clear at the fire, and
+    exactly one of them must rise above the threshold before the end, at
+    whatever time the latch resolves.
+    """
+    if not times or len(times) != len(high) or len(times) != len(low):
+        raise TripError("waveform is empty or its columns differ in length")
+    decisions = []
+    for index, (start, end) in enumerate(windows):
+        if start < times[0] or end > times[-1] or end <= start:
+            raise TripError(f"window {start:.4g} to {end:.4g} s lies outside the waveform")
+        d1 = sample_at(times, high, start)
+        d0 = sample_at(times, low, start)
+        _check_number(d1, f"D1 at fire {index}")
+        _check_number(d0, f"D0 at fire {index}")
+        if d1 > threshold or d0 > threshold:
+            raise TripError(f"fire {index}: D1={d1:.3g} V, D0={d0:.3g} V at the fire, not clear")
+        inside = [k for k, when in enumerate(times) if start <= when <= end]
+        peak1 = max([high[k] for k in inside] + [sample_at(times, high, end)])
+        peak0 = max([low[k] for k in inside] + [sample_at(times, low, end)])
+        _check_number(peak1, f"D1 of fire {index}")
+        _check_number(peak0, f"D0 of fire {index}")
+        set1 = peak1 > threshold
+        set0 = peak0 > threshold
+        if set1 == set0:
+            state = "set both ways" if set1 else "neither set"
+            raise TripError(f"fire {index}: D1 peak {peak1:.3g} V, D0 peak {peak0:.3g} V, {state}")
         decisions.append(1 if set1 else -1)
     return decisions
 
@@ -97,6 +129,48 @@ def trip_point(inputs, decisions):
     return sum(crossings) / len(crossings)
 
 
+def ramp_inputs(low, high, fires):
+    """Inputs of a linear ramp from low to high over a number of fires."""
+    for name, value in (("low", low), ("high", high)):
+        _check_number(value, f"ramp {name} end")
+    if fires < 2:
+        raise TripError("a ramp needs at least two fires")
+    if low == high:
+        raise TripError("a ramp needs two different ends")
+    return [low + (high - low) * index / (fires - 1) for index in range(fires)]
+
+
+def refine(coarse, coarse_inputs, fine_inputs, fine_decisions):
+    """Trip from a fine ramp, or the coarse trip where it lies beyond the fine one.
+
+    The fine ramp spans a fixed window around zero. A fine stream that
+    changes sign gives the trip. One that does not means the trip lies
+    beyond the fine window, and the coarse trip is returned if it lies on
+    that side too (within half a coarse step); otherwise the two searches
+    disagree and the figure cannot be given.
+    """
+    coarse_inputs = list(coarse_inputs)
+    fine_inputs = list(fine_inputs)
+    _check_number(coarse, "coarse trip")
+    if len(coarse_inputs) < 2:
+        raise TripError("a coarse ramp needs at least two fires")
+    try:
+        return trip_point(fine_inputs, fine_decisions)
+    except TripError as error:
+        if "no decision change" not in str(error):
+            raise
+    # every decision negative puts the trip above the window
+    above = _check_stream(fine_decisions)[0] < 0
+    half_step = abs(coarse_inputs[1] - coarse_inputs[0]) / 2
+    edge = max(fine_inputs) if above else min(fine_inputs)
+    if (above and coarse + half_step < edge) or (not above and coarse - half_step > edge):
+        side = "above" if above else "below"
+        raise TripError(
+            f"the fine ramp puts the trip {side} {edge:.6g} but the coarse trip is {coarse:.6g}"
+        )
+    return coarse
+
+
 # ----------------------------------------------------------------------
 # Calibration figures
 # ----------------------------------------------------------------------
@@ -113,6 +187,24 @@ def first_alternation(decisions):
         if decisions[index] != decisions[index - 1]:
             return index + 1
     raise TripError(f"decisions never changed sign in {len(decisions)} fires")
+
+
+def both_set_count(times, high, low, windows, threshold):
+    """Windows (start, end) in which D1 and D0 are above the threshold together."""
+    if not times or len(times) != len(high) or len(times) != len(low):
+        raise TripError("waveform is empty or its columns differ in length")
+    count = 0
+    for start, end in windows:
+        if start < times[0] or end > times[-1] or end <= start:
+            raise TripError(f"window {start:.4g} to {end:.4g} s lies outside the waveform")
+        points = [
+            min(d1, d0) for when, d1, d0 in zip(times, high, low) if start <= when <= end
+        ]
+        points += [min(sample_at(times, high, edge), sample_at(times, low, edge))
+                   for edge in (start, end)]
+        if max(points) > threshold:
+            count += 1
+    return count
 
 
 def worst_magnitude(values):

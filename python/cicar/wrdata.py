@@ -33,7 +33,14 @@ def read(path):
     if np.any(np.diff(table[:, 0]) < 0):
         raise WaveformError(f"{path}: time is not monotonic")
 
-    return {name.lower(): table[:, index] for index, name in enumerate(header)}
+    # wrdata of "all" names node voltages bare, so both spellings are kept
+    data = {}
+    for index, name in enumerate(header):
+        key = name.lower()
+        data[key] = table[:, index]
+        if index and "(" not in key and "#" not in key:
+            data.setdefault(f"v({key})", table[:, index])
+    return data
 
 
 def column(data, name):

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------
+# calreach.py             calibration reach of one slice, 20 mV forced
+# ----------------------------------------------------------------------
+"""Calibration reach testbench: run as ``python3 -m cicar.calreach``.
+
+One slice calibrates from reset with 20 mV in series with its input, then
+its trip point is searched as in the offset calibration testbench.
+decisions_20mv counts the decisions from reset up to the first one that
+differs from its predecessor, that is until the correction has reached the
+forced offset to within one step. residual_mv is the input-referred offset
+left after 128 decisions, and cal_bothset counts the fires whose cal latch
+held D1 and D0 high together before its clear.
+"""
+
+import sys
+
+from cicar.calibration import (
+    CAL_FIRES,
+    CLEAR_START,
+    BenchError,
+    calibrate_and_search,
+    fire_time,
+    setup,
+    stream,
+)
+from cicar.trip import TripError, both_set_count, first_alternation
+
+FORCED_OFFSET = 20e-3
+
+
+def run():
+    workdir, vdd, include_lines = setup()
+    high, low = "v(xf.xs.cd1)", "v(xf.xs.cd0)"
+    times, values, offsets = calibrate_and_search(
+        workdir, vdd, include_lines, [("f", FORCED_OFFSET)], "calreach", (high, low))
+
+    windows = [(fire_time(k), fire_time(k) + CLEAR_START) for k in range(CAL_FIRES)]
+    print(f"cal_bothset = {both_set_count(times, values[high], values[low], windows, vdd / 2)}")
+    decisions = stream(times, values[high], values[low], 0, CAL_FIRES, vdd / 2)
+    print(f"decisions_20mv = {first_alternation(decisions)}")
+    print(f"residual_mv = {abs(offsets['f']) * 1e3:.4f}")
+
+
+def main():
+    try:
+        run()
+    except (BenchError, TripError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------
+# test_calibration.py     trip extraction of the calibration testbenches
+# ----------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from cicar.calibration import PERIOD, fire_time, ramp_schedule, ramp_trip, waveforms
+from cicar.trip import TripError, both_set_count
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+STEP = 0.1e-9
+
+
+def synthetic(segment, trip, delay=0.5e-9):
+    """Latch A outputs and top-plate nodes of an ideal comparator on one ramp.
+
+    The input of each fire is applied 1 ns before it, and the latch output
+    is high from delay to 7 ns after it.
+    """
+    start, end, low, high = segment
+    count = end - start + 1
+    times, q1, q0, xp, xn = [], [], [], [], []
+    time = fire_time(start) - PERIOD
+    while time <= fire_time(end) + PERIOD:
+        index = int((time - fire_time(start) + 1e-9) // PERIOD)
+        index = min(max(index, 0), count - 1)
+        value = low + (high - low) * index / (count - 1)
+        since = time - fire_time(start + index)
+        decided = delay <= since <= 7e-9
+        times.append(time)
+        q1.append(VDD if decided and value > trip else 0.0)
+        q0.append(VDD if decided and value <= trip else 0.0)
+        xp.append(0.9 + value / 2)
+        xn.append(0.9 - value / 2)
+        time += STEP
+    return times, {"v(q1s)": q1, "v(q0s)": q0, "v(xs.xp)": xp, "v(xs.xn)": xn}
+
+
+def test_ramp_trip_rising():
+    segment = ramp_schedule(10, [(21, -10e-3, 10e-3)])[0]
+    times, values = synthetic(segment, 3.32e-3)
+    trip, inputs = ramp_trip(times, values, "s", segment, VDD / 2)
+    assert trip == pytest.approx(3.5e-3, abs=1e-6)
+    assert inputs[0] == pytest.approx(-10e-3, abs=1e-6)
+    assert inputs[-1] == pytest.approx(10e-3, abs=1e-6)
+
+
+def test_ramp_trip_falling():
+    segment = ramp_schedule(10, [(21, 10e-3, -10e-3)])[0]
+    times, values = synthetic(segment, -4.6e-3)
+    trip, _ = ramp_trip(times, values, "s", segment, VDD / 2)
+    assert trip == pytest.approx(-4.5e-3, abs=1e-6)
+
+
+def test_ramp_trip_fine_window():
+    segment = ramp_schedule(1, [(21, 2.5e-3, 4.5e-3)])[0]
+    times, values = synthetic(segment, 3.32e-3)
+    trip, _ = ramp_trip(times, values, "s", segment, VDD / 2)
+    assert trip == pytest.approx(3.35e-3, abs=1e-6)
+
+
+def test_ramp_trip_decision_after_clk_falls():
+    segment = ramp_schedule(10, [(21, -10e-3, 10e-3)])[0]
+    times, values = synthetic(segment, 3.32e-3, delay=5.5e-9)
+    trip, _ = ramp_trip(times, values, "s", segment, VDD / 2)
+    assert trip == pytest.approx(3.5e-3, abs=1e-6)
+
+
+def test_ramp_trip_outside_window_fails():
+    segment = ramp_schedule(10, [(21, -10e-3, 10e-3)])[0]
+    times, values = synthetic(segment, 12e-3)
+    with pytest.raises(TripError, match="slice s, fires 10 to 30: no decision change"):
+        ramp_trip(times, values, "s", segment, VDD / 2)
+
+
+def test_ramp_trip_undecided_fire_fails():
+    segment = ramp_schedule(10, [(21, -10e-3, 10e-3)])[0]
+    times, values = synthetic(segment, 3.32e-3)
+    values["v(q1s)"] = [0.0] * len(times)
+    values["v(q0s)"] = [0.0] * len(times)
+    with pytest.raises(TripError, match="neither set"):
+        ramp_trip(times, values, "s", segment, VDD / 2)
+
+
+def test_ramp_schedule_follows_on():
+    assert ramp_schedule(129, [(21, -1.0, 1.0), (41, 1.0, -1.0)]) == [
+        (129, 149, -1.0, 1.0), (150, 190, 1.0, -1.0)]
+
+
+def test_waveforms_reads_columns(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" 0 1.8 0 0.0\n 1e-9 1.7 1e-9 0.1\n")
+    times, values = waveforms(path, ["v(d1)", "v(d0)"])
+    assert times == [0.0, 1e-9]
+    assert values == {"v(d1)": [1.8, 1.7], "v(d0)": [0.0, 0.1]}
+
+
+def test_waveforms_garbled_case_fails():
+    with pytest.raises(TripError, match="garbled_wrdata.dat:3"):
+        waveforms(CASES / "garbled_wrdata.dat", ["v(d1)", "v(d0)"])
+
+
+def test_cal_both_set_windows():
+    times = [index * 0.5e-9 for index in range(40)]
+    d1 = [VDD if 2e-9 <= time <= 6e-9 else 0.0 for time in times]
+    d0 = [VDD if 5e-9 <= time <= 7e-9 or 12e-9 <= time <= 15e-9 else 0.0 for time in times]
+    windows = [(0.0, 4.2e-9), (4.5e-9, 8.7e-9), (9e-9, 13.2e-9)]
+    assert both_set_count(times, d1, d0, windows, VDD / 2) == 1
