@@ -109,8 +109,15 @@ lies 3.5 to 7 mV from the loop's equilibrium, read through the cal latch or
 through latch A and with the top plates open or shorted, so something that
 is present only while packets flow moves the decision at the cal fire. The
 dump ends about 0.4 ns before each fire. Aux pair and preamp settling after
-the dump and the shared VBN node are the suspects. No circuit change has
-been tried yet, and the row stays in signoff/pending.
+the dump and the shared VBN node were the suspects.
+
+The bench then moved to the converter's phase order (note 4.3) and to one
+drawn slice a sample. In the clean-clone run of 2026-12-20 every tt sample
+read at most 0.64 mV and the four ss samples that finished at most 0.56 mV,
+so the old 8 ns schedule, whose dump overlapped the packet charge, is the
+likely cause of the ss figures above. That is not confirmed, because a seed
+now draws one slice instead of three. Six ss samples stopped on a trip-search
+fire that did not resolve, and the row stays in signoff/pending.
 
 1.7 Lead-ins, saved nodes and transistor count
 ----------------------------------------------
@@ -139,6 +146,7 @@ ARM_a. CLR, CLRC and PDMP are now driven by buf_8.
 With the slices simulated from their extracted layout, the ss settle bench
 read four cases one code high (63.5, 127.9, 143.9 and 131.9 LSB) against one
 (143.9) with schematic slices, and dc_levels read 64 for 63 and 128 for 127.
+At tt three near-tie cases read one code off.
 Every error is toward the upper code and falls before bias-good, while the
 integrators still hold their reset, so it is the uncalibrated offset of the
 drawn slices at ss together with their slower decisions (design note 4.3).
@@ -259,7 +267,11 @@ converter does. calreach then gives 47 and 46 decisions with 0.25 and
 0.34 mV left at tt and ff. At ss a fine-ramp fire within about 0.06 mV of
 the trip does not resolve before LATCH falls, and the bench stops, so the
 calreach rows and offset_cal stay in signoff/pending at ss. The 16 ns period
-costs about 1.5 times the CPU time of the old 8 ns one.
+costs about 1.5 times the CPU time of the old 8 ns one, so the calibration
+bench now draws one slice a sample (about 7 CPU-minutes) instead of three
+(about 20). The droop bench still runs the 8 ns schedule. At ss and 85 C its
+loop does not flip within 128 fires on the drawn slice, and a 16 ns version
+lost its trip edges, so the droop row stays in signoff/pending at ss.
 
 4.4 Layout
 ----------

@@ -154,9 +154,10 @@ Nothing was simulated for them when they were raised.
 The first converter that landed was read again against its netlists,
 control, benches and the operating points of a clean-clone run. The table
 below gives each finding with its fix, the run that covers it and the figure
-that run gave. Figures marked CI come from the clean-clone run recorded in
-the README, with the slices simulated from their extracted layout. The
-others come from `signoff sim` runs named in doc/design_notes.rst.
+that run gave. Figures named as the clean-clone run come from the run recorded in the
+README, with the slices simulated from their extracted layout. The others
+come from `signoff sim` runs on the same sources, with the slices extracted
+unless a figure says schematic slices.
 
 .. list-table:: Findings on the landed converter
    :header-rows: 1
@@ -207,7 +208,7 @@ others come from `signoff sim` runs named in doc/design_notes.rst.
        worse reported. The ss samples that stayed above 2 mV are not a loop
        that stops short (design note 1.6).
      - calibration, tests/test_trip.py (trip inside, outside and on the edge)
-     - ss seeds 7 and 8 at 5.62 and 7.13 mV on schematic slices (open); on drawn slices at ss an unresolved near-tie fire stops the search (open)
+     - tt at most 0.64 mV over 10 samples; ss at most 0.56 mV over the 4 samples that finished, 6 stopped on an unresolved fire (open); clean-clone run of 2026-12-20
    * - L5
      - The power-down bench dropped EN before bias-good, and the wake-up
        bench woke with CAL_EN low and the reset correction.
@@ -224,7 +225,7 @@ others come from `signoff sim` runs named in doc/design_notes.rst.
      - Lead-ins cut to the bias start-up, saved nodes limited, 128
        transistors fewer, the 20 mV case moved to calreach.
      - CI wall time and CPU-minutes in the README
-     - see the README for the CI run; sine 16.5 CPU-min/us at tt with drawn slices
+     - sine 16.5 CPU-min/us at tt with drawn slices; a whole CI run is about 500 CPU-minutes summed from the bench costs (README)
 
 4. Review of the revised budget and verification plan
 =====================================================
