@@ -91,7 +91,7 @@ every block of the core its own supply, read 12.4 uA on those cells: drivers
 standard PMOS at L = 0.15 leaks about 57 nA per um there. Every PMOS that is
 off while powered down in the capacitor drivers, the sampling chain and the
 done gates is now high-Vt and about 30 percent wider, and the comparator and
-latch output PMOS are 0.25 um long. The leak bench then reads 0.877 uA at ff,
+latch output PMOS are 0.25 um long. The leak bench then reads 0.877 uA at ff with drawn slices,
 of which 0.834 uA is the LATCH and ARM buffers.
 
 Making every PMOS high-Vt first gave code errors of up to 4 at ss. The
@@ -129,7 +129,7 @@ The N-line and dummy drivers lost their preset logic (cicar_capdrv_direct,
 cicar_capdrv_dummy) and the pin buffers went, 128 transistors in all, but
 iterations and time points rose by about 4 percent with the faster top-plate
 switching, so the rate stays near 15 CPU-minutes per simulated microsecond
-at tt (settle bench, 537 CPU-seconds for 0.6 us).
+at tt (settle bench with schematic slices, 537 CPU-seconds for 0.6 us).
 
 1.8 Step latches set again after a clear at ss
 ----------------------------------------------
