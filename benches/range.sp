@@ -133,13 +133,18 @@ meas tran xhi find vin at=$&fhi
 let tripn = (xlo + xhi)/2
 let gapn = (fhi - flo)/tper
 
-* A clean ramp has its first D1 exactly one fire after its last D0. A
-* larger gap means undecided fires and a negative one means the decisions
-* changed sign more than once.
-if abs(gapz - 1) > 0.5 | abs(gapp - 1) > 0.5 | abs(gapn - 1) > 0.5
-  echo "error: decision stream changed sign more than once in a ramp"
+* A clean ramp has its first D1 exactly one fire after its last D0. One
+* fire between them may set neither output: its input lies inside the
+* comparator's metastable window of the trip, and the trip is then that
+* fire's input, the midpoint of its two neighbours. A larger gap means
+* undecided fires away from the trip, and a negative one means the
+* decisions changed sign more than once.
+if gapz < 0.5 | gapz > 2.5 | gapp < 0.5 | gapp > 2.5 | gapn < 0.5 | gapn > 2.5
+  echo "error: a ramp's decisions changed sign more than once or left fires undecided away from the trip"
   quit 1
 end
+let undecided = gapz + gapp + gapn - 3
+echo "undecided_fires = $&undecided"
 
 let up = abs(tripp - tripz)*1000
 let down = abs(tripn - tripz)*1000

@@ -99,8 +99,8 @@ high-Vt output PMOS of cicar_buf slowed the LATCH and ARM rising edges, and
 comparator 1 then decided against a -12.8 mV preamp output while its input
 was +2.2 mV. cicar_buf stays standard-Vt, which leaves its 0.83 uA.
 
-1.6 Residual offset over mismatch at ss (open)
-----------------------------------------------
+1.6 Residual offset over mismatch at ss
+---------------------------------------
 
 Two of ten ss samples stay at 5.62 and 7.13 mV after 128 decisions
 (calibration bench, schematic slice, seeds 7 and 8). The loop does not stop
@@ -117,7 +117,10 @@ read at most 0.64 mV and the four ss samples that finished at most 0.56 mV,
 so the old 8 ns schedule, whose dump overlapped the packet charge, is the
 likely cause of the ss figures above. That is not confirmed, because a seed
 now draws one slice instead of three. Six ss samples stopped on a trip-search
-fire that did not resolve, and the row stays in signoff/pending.
+fire that did not resolve. Once the search accepted such fires (note 4.5),
+the ten ss samples read at most 0.56 mV and the ten ff samples at most
+0.53 mV, so the old 8 ns schedule is the likely cause of the ss figures
+above.
 
 1.7 Lead-ins, saved nodes and transistor count
 ----------------------------------------------
@@ -153,6 +156,24 @@ drawn slices at ss together with their slower decisions (design note 4.3).
 Both rows stay within their one-code limits. The sine record at tt read two
 step-latch edges outside their arm windows (latch_strays, not bound), which
 the schematic slices never showed. Neither has been traced further.
+
+1.10 Solver options and the rate (open)
+--------------------------------------
+
+In the settle bench at tt, 75 percent of the transient is device
+evaluation, 12 percent KLU factoring and 20 percent of the time points are
+rejected, all on truncation error. Set-up takes 33 to 44 CPU-seconds a run.
+CPU times of bit-identical runs ranged from 578 to 821 seconds with machine
+load, so option sets were compared by iterations and time points and in
+paired runs. With bypass=1, abstol=1e-10 and vntol=1e-4 the transient ran
+about 20 percent faster in paired runs, and every code of settle at tt and
+ss and of dc_levels at ss was unchanged, but settle_ns moved from 3.241 to
+3.559 ns at ss and from 2.693 to 2.659 ns at tt. bypass=1 alone turned the
+131.9 LSB near-tie at tt from 132 to 131, and xtrtol=10 did the same. The
+options were not adopted. At ss the settling figure is set by the third
+comparator of group a in the 192.5 LSB case, which decides 0.35 to 0.45 ns
+after the first, and the figure is read at the first time point past the
+band, 160 to 200 ps apart there.
 
 2. Capacitor network
 ====================
@@ -264,14 +285,23 @@ after LATCH falls, clear at 8.2 ns, dump 4 ns after the charge ends. Latch A
 is read over its whole period in the trip search. The slice fixture drives
 LATCH and ARM through cicar_buf and CLR, CLRC and PDMP through buf_8, as the
 converter does. calreach then gives 47 and 46 decisions with 0.25 and
-0.34 mV left at tt and ff. At ss a fine-ramp fire within about 0.06 mV of
-the trip does not resolve before LATCH falls, and the bench stops, so the
-calreach rows and offset_cal stay in signoff/pending at ss. The 16 ns period
-costs about 1.5 times the CPU time of the old 8 ns one, so the calibration
-bench now draws one slice a sample (about 7 CPU-minutes) instead of three
-(about 20). The droop bench still runs the 8 ns schedule. At ss and 85 C its
-loop does not flip within 128 fires on the drawn slice, and a 16 ns version
-lost its trip edges, so the droop row stays in signoff/pending at ss.
+0.34 mV left at tt and ff. At ss a fine-ramp fire near
+the trip could leave latch A clear, which note 4.5 deals with. The 16 ns
+period costs about 1.5 times the CPU time of the old 8 ns one, so the
+calibration bench now draws one slice a sample (10 to 13 CPU-minutes on a
+loaded machine) instead of three.
+
+The droop bench moved to the same order. Its first 16 ns version set the
+period in the deck's parameters but kept 8 ns in its control section, so
+every measurement window fell inside calibration and found no latch A
+edges. The deck now checks its CLK edges against the control section's
+timing and stops when they differ, and it stops on a failed measurement
+instead of reusing an earlier vector of the same name. With the 8 ns
+schedule the ss loop had not flipped after 128 fires. In the converter's
+order it flips at decision 38, and drift_mv reads 0.0016, 0.0039 and
+0.10 mV at tt, ss and ff (85 C, extracted slice). The ff figure is one ramp
+step, from a fire left undecided at the trip, and the integrator moved
+0.01 mV.
 
 4.4 Layout
 ----------
@@ -289,6 +319,30 @@ their capacitors.
 Magic extracts the 0.69 um res_high_po as res_high_po_0p69, whose model gives
 13.17 kohm for l = 26 at tt against 12.48 kohm for the generic model of the
 schematic, so the extracted loads and degeneration run 5.5 percent high.
+
+4.5 Trip-search fires that set no latch at ss
+--------------------------------------------
+
+With the drawn slice at ss, latch A's buffered output rises 3.9 to 4.9 ns
+after the LATCH edge for fine-ramp inputs of 0.1 to 2 mV. A fire closer to
+the trip can leave latch A clear for its whole period, and the trip readers
+stopped on it. The converter already treats such a decision as undecided
+(the done gate applies the next presets at F_g, and an undecided cal fire
+moves no charge), so the benches now accept it. The trip search counts an
+undecided fire as half a decision each way, and the first and last fires of
+each ramp must still have decided. The range bench accepts one undecided
+fire between its last D0 and first D1. At ss calreach then reads 44
+decisions and 0.62 mV left, cal_range in signoff/cicar_slice.toml reads
+36.7 mV with one undecided fire, and the ten offset samples read at most
+0.56 mV, with 8 undecided fires over their 20 fine ramps. At ff the ten
+samples read at most 0.53 mV with none (`signoff sim signoff/cicar.toml
+calibration --corner ss` and `--corner ff`, extracted slice).
+
+A search at 8 ns per fire with latch A cleared 4.2 ns after each fire was
+tried to save CPU time. It cut calreach at tt from 617 to 559 seconds, but
+the clear arrived while late ss decisions were still setting latch A, so two
+or three fires in a row near the trip set nothing (ss samples 2 and 10). The
+searches were put back on the 16 ns period with the clear at 8.2 ns.
 
 5. Crossed corners
 ==================

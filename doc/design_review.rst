@@ -59,8 +59,8 @@ nominal devices) unless it names the logic testbench.
      - Calibration cannot cover its range within 128 decisions.
      - serious
      - Larger step at reset, small share of the integrator swing.
-     - calibration (offset_mv, decisions_20mv)
-     - worst of 10 samples 1.57 mV tt, 3.39 mV ss, 2.31 mV ff (open); 49 to 92 decisions for 20 mV
+     - calibration (offset_mv), calreach (decisions_20mv)
+     - worst of 10 samples 0.64 mV tt, 0.56 mV ss, 0.53 mV ff on the extracted slice; calreach 47, 44 and 46 decisions for 20 mV
    * - 6
      - A calibration latch left metastable draws crowbar current in
        power-down.
@@ -208,7 +208,7 @@ unless a figure says schematic slices.
        worse reported. The ss samples that stayed above 2 mV are not a loop
        that stops short (design note 1.6).
      - calibration, tests/test_trip.py (trip inside, outside and on the edge)
-     - tt at most 0.64 mV over 10 samples; ss at most 0.56 mV over the 4 samples that finished, 6 stopped on an unresolved fire (open); clean-clone run of 2026-12-20
+     - worst of 10 samples 0.64 mV at tt (clean-clone run of 2026-12-20, 14:21), 0.56 mV at ss and 0.53 mV at ff, with undecided near-trip fires weighed as half a decision (design note 4.5)
    * - L5
      - The power-down bench dropped EN before bias-good, and the wake-up
        bench woke with CAL_EN low and the reset correction.
@@ -267,7 +267,7 @@ below gives each finding and the run that now covers it.
        cal latch both-set count at zero; overlaps bounded at zero in every
        whole-converter bench; the latch bench bounds both-set at zero.
      - calreach, latch, overlaps rows
-     - calreach 47 and 46 decisions, 0.25 and 0.34 mV, no both-set at tt and ff; ss open
+     - calreach 47, 44 and 46 decisions, 0.20, 0.62 and 0.34 mV left, no both-set at tt, ss and ff
    * - B5
      - Nothing showed that the top-plate ratchet of L2 was fixed.
      - A residue bench steps the core's input by full scale at F0 and bounds

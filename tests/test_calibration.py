@@ -75,12 +75,37 @@ def test_ramp_trip_outside_window_fails():
         ramp_trip(times, values, "s", segment, VDD / 2)
 
 
-def test_ramp_trip_undecided_fire_fails():
+def test_ramp_trip_nothing_decided_fails():
     segment = ramp_schedule(10, [(21, -10e-3, 10e-3)])[0]
     times, values = synthetic(segment, 3.32e-3)
     values["v(q1s)"] = [0.0] * len(times)
     values["v(q0s)"] = [0.0] * len(times)
-    with pytest.raises(TripError, match="neither set"):
+    with pytest.raises(TripError, match="no fire decided"):
+        ramp_trip(times, values, "s", segment, VDD / 2)
+
+
+def unset(times, values, fire):
+    """Clear latch A over the period of one fire, as an unresolved near-tie leaves it."""
+    start, end = fire_time(fire), fire_time(fire + 1)
+    for name in ("v(q1s)", "v(q0s)"):
+        values[name] = [0.0 if start <= time < end else value
+                        for time, value in zip(times, values[name])]
+
+
+def test_ramp_trip_undecided_fire_at_the_trip():
+    segment = ramp_schedule(10, [(21, -10e-3, 10e-3)])[0]
+    times, values = synthetic(segment, 3.02e-3)
+    # fire 23 reads 3 mV, 0.02 mV below the trip, and sets neither output
+    unset(times, values, 23)
+    trip, _ = ramp_trip(times, values, "s", segment, VDD / 2)
+    assert trip == pytest.approx(3.0e-3, abs=1e-6)
+
+
+def test_ramp_trip_undecided_first_fire_fails():
+    segment = ramp_schedule(10, [(21, -10e-3, 10e-3)])[0]
+    times, values = synthetic(segment, 3.02e-3)
+    unset(times, values, 10)
+    with pytest.raises(TripError, match="slice s, fires 10 to 30: fire 0 at the end"):
         ramp_trip(times, values, "s", segment, VDD / 2)
 
 

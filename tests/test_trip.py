@@ -63,7 +63,7 @@ def test_trip_point_length_mismatch_fails():
 def test_trip_point_garbled_decision_fails():
     stream = list(STREAM)
     stream[3] = 0.5
-    with pytest.raises(TripError, match="not \\+1 or -1"):
+    with pytest.raises(TripError, match="not \\+1, -1 or 0"):
         trip_point(RAMP, stream)
 
 
@@ -157,13 +157,94 @@ def test_search_garbled_input_fails():
         trip_point(inputs, comparator(ramp_inputs(-10e-3, 10e-3, 21), 0.0))
     fine_inputs = ramp_inputs(-2.5e-3, 2.5e-3, 41)
     garbled = comparator(fine_inputs, 0.0)
-    garbled[5] = 0
-    with pytest.raises(TripError, match="not \\+1 or -1"):
+    garbled[5] = 2
+    with pytest.raises(TripError, match="not \\+1, -1 or 0"):
+        refine(0.0, ramp_inputs(-10e-3, 10e-3, 21), fine_inputs, garbled)
+    garbled = comparator(fine_inputs, 0.0)
+    garbled[0] = 0
+    with pytest.raises(TripError, match="fire 0 at the end of the ramp is undecided"):
         refine(0.0, ramp_inputs(-10e-3, 10e-3, 21), fine_inputs, garbled)
     with pytest.raises(TripError, match="not a number"):
         refine("0.5e-3", ramp_inputs(-10e-3, 10e-3, 21), fine_inputs, [1] * 41)
     with pytest.raises(TripError, match="two different ends"):
         ramp_inputs(1e-3, 1e-3, 21)
+
+
+# ---- undecided fires --------------------------------------------------
+
+def test_trip_point_undecided_fire_at_the_change():
+    inputs = ramp_inputs(-2.5e-3, 2.5e-3, 21)
+    decisions = comparator(inputs, 0.6e-3)
+    # the fire at 0.5 mV, 0.1 mV below the trip, sets neither output
+    decisions[12] = 0
+    assert trip_point(inputs, decisions) == pytest.approx(0.5e-3, abs=1e-9)
+
+
+def test_trip_point_undecided_fire_on_a_falling_ramp():
+    inputs = ramp_inputs(2.5e-3, -2.5e-3, 21)
+    decisions = comparator(inputs, -1.05e-3)
+    decisions[14] = 0
+    assert trip_point(inputs, decisions) == pytest.approx(-1.0e-3, abs=1e-9)
+
+
+def test_trip_point_undecided_fires_before_a_late_low_decision():
+    # as read at ss: two fires set nothing, then one more low decision
+    inputs = ramp_inputs(-2.5e-3, 2.5e-3, 21)
+    decisions = [-1] * 11 + [0, 0, -1] + [1] * 7
+    # half crossings at 0.125 and 0.625 mV, a whole one at 0.875 mV
+    assert trip_point(inputs, decisions) == pytest.approx(0.625e-3, abs=1e-9)
+
+
+def test_trip_point_undecided_fire_away_from_change_pulls_the_trip():
+    inputs = ramp_inputs(-2.5e-3, 2.5e-3, 21)
+    decisions = comparator(inputs, 0.6e-3)
+    decisions[3] = 0
+    # half crossings at -1.875 and -1.625 mV, a whole one at 0.625 mV
+    assert trip_point(inputs, decisions) == pytest.approx(-0.5625e-3, abs=1e-9)
+
+
+def test_trip_point_undecided_at_the_end_fails():
+    inputs = ramp_inputs(-2.5e-3, 2.5e-3, 21)
+    decisions = comparator(inputs, 2.45e-3)
+    decisions[20] = 0
+    with pytest.raises(TripError, match="fire 20 at the end of the ramp is undecided"):
+        trip_point(inputs, decisions)
+
+
+def test_trip_point_nothing_decided_fails():
+    with pytest.raises(TripError, match="no fire decided"):
+        trip_point(ramp_inputs(-1e-3, 1e-3, 5), [0] * 5)
+
+
+def test_refine_undecided_fire_inside_fine_window():
+    coarse_inputs = ramp_inputs(-10e-3, 10e-3, 21)
+    fine_inputs = ramp_inputs(-2.5e-3, 2.5e-3, 21)
+    decisions = comparator(fine_inputs, -0.45e-3)
+    decisions[8] = 0
+    assert refine(-0.5e-3, coarse_inputs, fine_inputs, decisions) == pytest.approx(
+        -0.5e-3, abs=1e-9)
+
+
+def test_first_alternation_undecided_counts_as_reached():
+    assert first_alternation([1, 1, 1, 0, -1, 1]) == 4
+
+
+def test_first_alternation_undecided_start_fails():
+    with pytest.raises(TripError, match="first decision is undecided"):
+        first_alternation([0, 1, 1, -1])
+
+
+def test_decisions_from_levels_undecided_accepted_when_asked():
+    assert decisions_from_levels([1.8, 0.1, 0.0], [0.0, 0.2, 1.8], 0.9, undecided=True) == [
+        1, 0, -1]
+    with pytest.raises(TripError, match="both set"):
+        decisions_from_levels([1.8, 1.8], [0.0, 1.8], 0.9, undecided=True)
+
+
+def test_decisions_from_edges_undecided_accepted_when_asked():
+    high = [1.8 if 1.0 <= time <= 3.0 else 0.0 for time in EDGE_TIMES]
+    assert decisions_from_edges(EDGE_TIMES, high, [0.0] * 25, EDGE_WINDOWS, 0.9,
+                                undecided=True) == [1, 0]
 
 
 # ---- both-set count ----------------------------------------------------

@@ -24,6 +24,7 @@ from cicar.trip import (
     refine,
     sample_at,
     trip_point,
+    undecided_count,
     worst_magnitude,
 )
 
@@ -207,9 +208,10 @@ def waveforms(path, names):
 
 
 def stream(times, high, low, first, count, threshold):
+    """Cal latch decisions at the strobe; 0 where the fire set neither output."""
     levels_high = [sample_at(times, high, fire_time(first + k) + STROBE) for k in range(count)]
     levels_low = [sample_at(times, low, fire_time(first + k) + STROBE) for k in range(count)]
-    return decisions_from_levels(levels_high, levels_low, threshold)
+    return decisions_from_levels(levels_high, levels_low, threshold, undecided=True)
 
 
 def ramp_stream(times, values, name, segment, threshold):
@@ -218,12 +220,14 @@ def ramp_stream(times, values, name, segment, threshold):
     Latch A is read over the whole period of each fire, not at a strobe,
     because near the trip the comparator can resolve after CLK falls and the
     latch holds that decision until its clear. Only the sign matters here.
+    A fire so near the trip that latch A is still clear at the end of its
+    period is kept as 0 (see trip_point).
     """
     start, end, _, _ = segment
     count = end - start + 1
     windows = [(fire_time(start + k), fire_time(start + k + 1) - 0.1e-9) for k in range(count)]
     decisions = decisions_from_edges(times, values[f"v(q1{name})"], values[f"v(q0{name})"],
-                                     windows, threshold)
+                                     windows, threshold, undecided=True)
     inputs = [
         sample_at(times, values[f"v(x{name}.xp)"], fire_time(start + k) - INPUT_LEAD)
         - sample_at(times, values[f"v(x{name}.xn)"], fire_time(start + k) - INPUT_LEAD)
@@ -285,15 +289,17 @@ def calibrate_and_search(workdir, vdd, include_lines, slices, tag, extra_save=()
     offsets = {}
     for name in names:
         trips = []
+        undecided = 0
         for coarse_segment, fine_segment in zip(schedule[:2], schedule[2:]):
             coarse, coarse_inputs = ramp_trip(times, values, name, coarse_segment, threshold)
             fine_inputs, fine_decisions = ramp_stream(times, values, name, fine_segment, threshold)
+            undecided += undecided_count(fine_decisions)
             try:
                 trips.append(refine(coarse, coarse_inputs, fine_inputs, fine_decisions))
             except TripError as error:
                 raise TripError(f"slice {name}: {error}") from error
         print(f"note: slice {name}: trips {trips[0] * 1e3:.4f} mV rising, "
-              f"{trips[1] * 1e3:.4f} mV falling")
+              f"{trips[1] * 1e3:.4f} mV falling, {undecided} fine-ramp fires undecided")
         offsets[name] = max(trips, key=abs)
     return times, values, offsets
 

@@ -5,6 +5,11 @@
 
 A decision is +1 where the comparator read its input as positive (D1) and
 -1 where it read negative (D0); inputs are differential volts at each fire.
+Where a reader is told to accept it, 0 marks a fire that set neither output
+before its window closed: the comparator was still regenerating from an
+input near its trip, as the converter allows for (a decision that never
+resolves sets no latch, and its packet carries no charge). A trip search
+weighs such a fire as half a decision each way.
 """
 
 import math
@@ -18,11 +23,12 @@ class TripError(ValueError):
 # Decisions
 # ----------------------------------------------------------------------
 
-def decisions_from_levels(high, low, threshold):
+def decisions_from_levels(high, low, threshold, undecided=False):
     """Turn sampled D1 and D0 levels into +1 / -1 decisions.
 
     Exactly one of the two outputs must be above the threshold at every
-    fire, otherwise the latch did not decide (or decided both ways).
+    fire, otherwise the latch did not decide (or decided both ways). With
+    undecided, a fire that set neither output gives 0; both set still fails.
     """
     high = list(high)
     low = list(low)
@@ -35,18 +41,22 @@ def decisions_from_levels(high, low, threshold):
         set1 = d1 > threshold
         set0 = d0 > threshold
         if set1 == set0:
+            if undecided and not set1:
+                decisions.append(0)
+                continue
             state = "both set" if set1 else "neither set"
             raise TripError(f"fire {index}: D1={d1:.3g} V, D0={d0:.3g} V, {state}")
         decisions.append(1 if set1 else -1)
     return decisions
 
 
-def decisions_from_edges(times, high, low, windows, threshold):
+def decisions_from_edges(times, high, low, windows, threshold, undecided=False):
     """Turn D1 and D0 waveforms into +1 / -1 decisions, one per window.
 
     windows: (fire, end) pairs. Both outputs must be clear at the fire, and
     exactly one of them must rise above the threshold before the end, at
-    whatever time the latch resolves.
+    whatever time the latch resolves. With undecided, a window in which
+    neither output rose gives 0; one in which both rose still fails.
     """
     if not times or len(times) != len(high) or len(times) != len(low):
         raise TripError("waveform is empty or its columns differ in length")
@@ -68,6 +78,9 @@ def decisions_from_edges(times, high, low, windows, threshold):
         set1 = peak1 > threshold
         set0 = peak0 > threshold
         if set1 == set0:
+            if undecided and not set1:
+                decisions.append(0)
+                continue
             state = "set both ways" if set1 else "neither set"
             raise TripError(f"fire {index}: D1 peak {peak1:.3g} V, D0 peak {peak0:.3g} V, {state}")
         decisions.append(1 if set1 else -1)
@@ -81,14 +94,23 @@ def _check_number(value, name):
         raise TripError(f"{name} is not finite: {value!r}")
 
 
-def _check_stream(decisions, name="decision stream"):
+def _check_stream(decisions, name="decision stream", undecided=False):
     decisions = list(decisions)
     if not decisions:
         raise TripError(f"{name} is empty")
+    allowed = (1, -1, 0) if undecided else (1, -1)
     for index, decision in enumerate(decisions):
-        if isinstance(decision, bool) or decision not in (1, -1):
-            raise TripError(f"{name}: decision {index} is {decision!r}, not +1 or -1")
+        if isinstance(decision, bool) or decision not in allowed:
+            what = "+1, -1 or 0" if undecided else "+1 or -1"
+            raise TripError(f"{name}: decision {index} is {decision!r}, not {what}")
+    if undecided and not any(decisions):
+        raise TripError(f"{name}: no fire decided")
     return decisions
+
+
+def undecided_count(decisions):
+    """Fires that set neither latch output."""
+    return sum(1 for decision in decisions if decision == 0)
 
 
 # ----------------------------------------------------------------------
@@ -101,10 +123,13 @@ def trip_point(inputs, decisions):
     The inputs must ramp monotonically. The trip point is taken midway
     between the inputs of the two decisions that bracket the change. A
     stream that changes sign more than once (noise or dither near the
-    threshold) gives the mean of its crossings.
+    threshold) gives the mean of its crossings. An undecided fire (0) counts
+    as half a decision each way, so a step to or from it is half a crossing.
+    The first and last fires must have decided, so that the ramp brackets
+    the trip.
     """
     inputs = list(inputs)
-    decisions = _check_stream(decisions)
+    decisions = _check_stream(decisions, undecided=True)
     if len(inputs) != len(decisions):
         raise TripError(f"{len(inputs)} inputs but {len(decisions)} decisions")
     if len(inputs) < 2:
@@ -115,8 +140,12 @@ def trip_point(inputs, decisions):
     if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
         raise TripError("inputs do not ramp monotonically")
 
+    for index in (0, len(decisions) - 1):
+        if decisions[index] == 0:
+            raise TripError(f"fire {index} at the end of the ramp is undecided")
     crossings = [
-        0.5 * (inputs[index] + inputs[index + 1])
+        (0.5 * abs(decisions[index + 1] - decisions[index]),
+         0.5 * (inputs[index] + inputs[index + 1]))
         for index in range(len(decisions) - 1)
         if decisions[index] != decisions[index + 1]
     ]
@@ -126,7 +155,8 @@ def trip_point(inputs, decisions):
             f"no decision change between {inputs[0]:.6g} and {inputs[-1]:.6g}, "
             f"every decision {side}"
         )
-    return sum(crossings) / len(crossings)
+    return sum(weight * where for weight, where in crossings) / sum(
+        weight for weight, _ in crossings)
 
 
 def ramp_inputs(low, high, fires):
@@ -160,7 +190,7 @@ def refine(coarse, coarse_inputs, fine_inputs, fine_decisions):
         if "no decision change" not in str(error):
             raise
     # every decision negative puts the trip above the window
-    above = _check_stream(fine_decisions)[0] < 0
+    above = [d for d in _check_stream(fine_decisions, undecided=True) if d][0] < 0
     half_step = abs(coarse_inputs[1] - coarse_inputs[0]) / 2
     edge = max(fine_inputs) if above else min(fine_inputs)
     if (above and coarse + half_step < edge) or (not above and coarse - half_step > edge):
@@ -180,9 +210,13 @@ def first_alternation(decisions):
 
     A calibrating comparator decides one way until its correction passes
     its offset, so the first change marks the correction reaching the
-    offset to within one step.
+    offset to within one step. An undecided fire (0) after decided ones
+    counts as the change: the correction has then brought the input inside
+    the comparator's metastable window.
     """
-    decisions = _check_stream(decisions)
+    decisions = _check_stream(decisions, undecided=True)
+    if decisions[0] == 0:
+        raise TripError("the first decision is undecided, so no starting sign")
     for index in range(1, len(decisions)):
         if decisions[index] != decisions[index - 1]:
             return index + 1
