@@ -112,15 +112,13 @@ dump ends about 0.4 ns before each fire. Aux pair and preamp settling after
 the dump and the shared VBN node were the suspects.
 
 The bench then moved to the converter's phase order (note 4.3) and to one
-drawn slice a sample. In the clean-clone run of 2026-12-20 every tt sample
-read at most 0.64 mV and the four ss samples that finished at most 0.56 mV,
-so the old 8 ns schedule, whose dump overlapped the packet charge, is the
-likely cause of the ss figures above. That is not confirmed, because a seed
-now draws one slice instead of three. Six ss samples stopped on a trip-search
-fire that did not resolve. Once the search accepted such fires (note 4.5),
-the ten ss samples read at most 0.56 mV and the ten ff samples at most
-0.53 mV, so the old 8 ns schedule is the likely cause of the ss figures
-above.
+drawn slice a sample. In a clean-clone run of 2026-12-20 at 14:21 six ss
+samples stopped on a trip-search fire that did not resolve. Once the search
+accepted such fires (note 4.5), the clean-clone run of 2026-12-20 at 18:49
+read at most 0.64, 0.56 and 0.53 mV over the ten samples at tt, ss and ff.
+The old 8 ns schedule, whose dump overlapped the packet charge, is therefore
+the likely cause of the ss figures above. That is not confirmed, because a
+seed now draws one slice instead of three.
 
 1.7 Lead-ins, saved nodes and transistor count
 ----------------------------------------------
@@ -174,6 +172,15 @@ options were not adopted. At ss the settling figure is set by the third
 comparator of group a in the 192.5 LSB case, which decides 0.35 to 0.45 ns
 after the first, and the figure is read at the first time point past the
 band, 160 to 200 ps apart there.
+
+About a fifth of the accepted points fall in the 250 ps after each CLK edge,
+many of them short steps after the source's breakpoints. Edges of 300 ps at
+the CLK pin instead of 100 ps, with the same mid-level times, cut Newton
+iterations by 4.9 percent and accepted points by 5.3 percent in paired
+0.25 us settle decks at tt. That is short of the quarter the budget needs,
+and the pin stimulus was left as it was. Three attempts have now fallen
+short, so the rate stays in signoff/pending, and the simulated time is what
+the model of the next stage has to cut.
 
 2. Capacitor network
 ====================

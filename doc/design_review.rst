@@ -208,7 +208,7 @@ unless a figure says schematic slices.
        worse reported. The ss samples that stayed above 2 mV are not a loop
        that stops short (design note 1.6).
      - calibration, tests/test_trip.py (trip inside, outside and on the edge)
-     - worst of 10 samples 0.64 mV at tt (clean-clone run of 2026-12-20, 14:21), 0.56 mV at ss and 0.53 mV at ff, with undecided near-trip fires weighed as half a decision (design note 4.5)
+     - worst of 10 samples 0.64 mV at tt, 0.56 mV at ss and 0.53 mV at ff in the clean-clone run, with undecided near-trip fires weighed as half a decision (design note 4.5)
    * - L5
      - The power-down bench dropped EN before bias-good, and the wake-up
        bench woke with CAL_EN low and the reset correction.
@@ -225,7 +225,7 @@ unless a figure says schematic slices.
      - Lead-ins cut to the bias start-up, saved nodes limited, 128
        transistors fewer, the 20 mV case moved to calreach.
      - CI wall time and CPU-minutes in the README
-     - sine 16.5 CPU-min/us at tt with drawn slices; a whole CI run is about 500 CPU-minutes summed from the bench costs (README)
+     - clean-clone run of 2026-12-20, 18:49: 87 minutes and 611.8 CPU-minutes on 8 cores, 281 of them in the ten-sample offset record (open, README section 5); sine 16.5 CPU-min/us at tt with drawn slices on an idle machine
 
 4. Review of the revised budget and verification plan
 =====================================================
@@ -248,7 +248,7 @@ below gives each finding and the run that now covers it.
      - The plan is priced at 14 CPU-minutes a microsecond. Simulated time is
        cut instead.
      - CI CPU-minutes in the README
-     - about 15 CPU-min/us (settle, tt, schematic slices), 16.5 with drawn slices (sine, tt)
+     - about 15 CPU-min/us (settle, tt, schematic slices), 16.5 with drawn slices (sine, tt); solver options and slower CLK pin edges did not reach 14 without moving a figure (design note 1.10)
    * - B2
      - Calibrated and READY after RST_N costs 5.9 us of simulation.
      - CAL_EN rises after bias-good, so READY follows bias-good and the burst
@@ -259,7 +259,7 @@ below gives each finding and the run that now covers it.
      - The planted settling fault reran a long settle bench.
      - The settle bench starts converting at 174.5 ns.
      - fault weak_latch_driver
-     - settle 0.6 us; the fault reads code errors of 16 at ss (settling 5.74 ns)
+     - settle 0.6 us; in the clean-clone run of 2026-12-20, 18:49, the fault read code error 16 at ss (settling 5.74 ns) and was caught
    * - B4
      - No bound figure would see the transistor calibration loop once the
        model carries the offset row.
@@ -267,7 +267,7 @@ below gives each finding and the run that now covers it.
        cal latch both-set count at zero; overlaps bounded at zero in every
        whole-converter bench; the latch bench bounds both-set at zero.
      - calreach, latch, overlaps rows
-     - calreach 47, 44 and 46 decisions, 0.20, 0.62 and 0.34 mV left, no both-set at tt, ss and ff
+     - calreach 47, 44 and 46 decisions, 0.20, 0.62 and 0.30 mV left, no both-set at tt, ss and ff (clean-clone run)
    * - B5
      - Nothing showed that the top-plate ratchet of L2 was fixed.
      - A residue bench steps the core's input by full scale at F0 and bounds
