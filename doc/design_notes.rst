@@ -158,8 +158,10 @@ the schematic slices never showed. Neither has been traced further.
 1.10 Solver options and the rate (open)
 --------------------------------------
 
-In the settle bench at tt, 75 percent of the transient is device
-evaluation, 12 percent KLU factoring and 20 percent of the time points are
+These figures come from `signoff sim signoff/cicar.toml settle` and
+`dc_levels` runs with the extracted slices, and from shortened copies of the
+settle deck run in pairs. In the settle bench at tt, 75 percent of the
+transient is device evaluation, 12 percent KLU factoring and 20 percent of the time points are
 rejected, all on truncation error. Set-up takes 33 to 44 CPU-seconds a run.
 CPU times of bit-identical runs ranged from 578 to 821 seconds with machine
 load, so option sets were compared by iterations and time points and in
@@ -306,7 +308,9 @@ timing and stops when they differ, and it stops on a failed measurement
 instead of reusing an earlier vector of the same name. With the 8 ns
 schedule the ss loop had not flipped after 128 fires. In the converter's
 order it flips at decision 38, and drift_mv reads 0.0016, 0.0039 and
-0.10 mV at tt, ss and ff (85 C, extracted slice). The ff figure is one ramp
+0.10 mV at tt, ss and ff (85 C, extracted slice, `signoff sim
+signoff/cicar.toml droop --corner C` and the clean-clone run of 2026-12-20
+at 18:49). The ff figure is one ramp
 step, from a fire left undecided at the trip, and the integrator moved
 0.01 mV.
 

@@ -97,8 +97,10 @@ are not met yet, and parts that are not built yet, are listed in
 ## 5. Simulation budget
 
 The whole converter holds about 1,900 transistors and one instance of the
-co-simulated control. With the extracted slices it runs at about 15 to 16.5
-CPU-minutes per simulated microsecond at tt, against 14 in the plan; the
+co-simulated control. It runs at about 15 to 16.5 CPU-minutes per simulated
+microsecond at tt, against 14 in the plan (single `signoff sim` runs on an
+idle machine: settle with schematic slices, 537 CPU-seconds for 0.6 us, and
+sine with extracted slices, 2,736 CPU-seconds for 2.76 us); the
 three attempts to cut the rate are in doc/design_notes.rst, notes 1.7 and
 1.10. `make sim` runs one dc_levels record at tt, about 13 CPU-minutes.
 
