@@ -4,22 +4,41 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all build sim test pytest signoff pending clean
+.PHONY: all build sim test pytest signoff pending clean flow
 
 all: build
 
 include mk/cosim.mk
 include mk/layout.mk
+include mk/records.mk
 
 build: cosim layout
 
-# typical conversion: sixteen DC levels through the whole converter at tt.
-# signoff sim exits non-zero while model_agreement has no figure, so the
-# codes are read from the run itself, which fails here if it gave none.
+# typical conversion: sixteen DC levels through the whole converter at tt,
+# then the model's codes for the same inputs
 sim: build
-	-$(SIGNOFF) sim signoff/cicar.toml dc_levels --corner tt --out build/sim
-	@cat build/sim/spec/dc_levels/tt/post.log
-	@grep -q "^code_error_max = " build/sim/spec/dc_levels/tt/post.log
+	$(SIGNOFF) sim signoff/cicar.toml dc_levels --corner tt --out build/sim
+
+# transistor offset record, ten closed-loop samples at tt, ss and ff, about
+# 280 CPU-minutes; CI reads offset_cal from the model
+.PHONY: calibration-sweep
+
+calibration-sweep: build
+	$(SIGNOFF) sim mk/calibration_sweep.toml calibration --out build/calibration_sweep
+
+# mode-change records on the whole converter at tt, too long for CI (make -j2 modes)
+MODES := modes_pins modes_ramp
+
+.PHONY: modes $(MODES)
+
+modes: $(MODES)
+
+$(MODES): build
+	$(SIGNOFF) sim mk/modes.toml $@ --corner tt --out build/modes/$@
+
+# control logic through the stock OpenROAD flow on sky130hd
+flow:
+	flow/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -247,6 +247,21 @@ A run with a 5 ps print step aborted with "timestep too small" at the first F0
 after wake-up. Steps of 10 ps and more run, and 200 ps gives the same edge
 delays within 0.5 ps.
 
+3.5 Control timing through the stock flow
+-----------------------------------------
+
+The first routed control missed setup by 0.40 ns at the slow corner on the
+half-period path from the Q inputs to the DOUT flops, because synthesis
+mapped the group counts onto the kit's full adder (1.0 ns). With the adder
+map left empty, that path met with 0.26 ns. The CLRC output then missed by
+0.047 ns, because the set flop dfstp_1 has 1.25 ns from clock to output on a
+two-edge output, and forbidding it alone made synthesis pick dfsbp_1
+(1.49 ns, -0.259 ns). Every set flop is now in the flow's don't-use list, so
+reset flops with inverters take their place, and setup slack is 0.124 ns at
+the slow corner and 1.273 ns at the fast one, with hold slack 0.123 ns at
+the fast corner (`flow/run.sh`, 5 percent derate). The thinnest path is
+PDMP, read back by the calibration count at the next rising edge.
+
 4. Slice
 ========
 
@@ -367,3 +382,70 @@ the core converted the top-code set-up frame of the residue bench as 252,
 because the LVT top-plate PMOS leaks once a top plate rises to about 1.46 V
 and switch charge raises the top-plate common mode to about 1.0 V. This case
 is listed in signoff/pending.
+
+6. Model and its block runs
+===========================
+
+6.1 Noise analysis under KLU and DC sweeps under signoff
+---------------------------------------------------------
+
+ngspice aborts .noise with KLU ("Noise simulation is not (yet) supported
+with 'option KLU'"), and `option noklu` did not turn it off. The preamplifier
+deck selects the sparse solver with `option sparse` in its control section.
+signoff's start-up file also sets ngbehavior=hsa, under which the DC null
+sweeps of the aux transfer curve took about 15 times the iterations (14,627
+to 220,186). With 5 mV sweep steps the nulls stay within 10 uV of a 0.5 mV
+sweep at 22,122 iterations.
+
+6.2 Integrator reads disturbed by fires and packets
+---------------------------------------------------
+
+Every fire and packet charge couples 0.1 to 0.2 mV into the integrator for a
+few nanoseconds. Read 3 ns after the next fire, the first step per packet
+came out smaller than the second (3.206 against 3.303 mV at tt), and the
+last read, from a period with no packet charge, came out at 3.147 mV, which
+made the fitted sharing ratio 0.0104 instead of 0.0041. The slice run now
+reads the integrator 0.5 ns before each dump and charges one extra packet
+that is never dumped. At ss and reltol=1e-3 the steps still scattered by
+0.3 percent, more than their true decay of 0.4 percent a packet, so the
+slice run uses reltol=3e-4 and the model fits the sharing ratio with the
+packet voltage fixed at VREFP - VREFN instead of fitting both.
+
+6.3 Comparator noise operating point
+------------------------------------
+
+With CLK at VDDA the comparator's internal nodes sit at 35 mV, its input pair
+is in triode and its gain is 0.1, so a .noise there means nothing. The
+comparator run sets CLK to the level that puts both internal nodes at
+VDDA/2 and nulls the input first, because mismatch left them 0.106 V apart
+in one sample. The estimate it gives, 403 uV at the slice input at tt, is
+about 2.5 times the 4kT/(gm t) figure of a transient of the same comparator
+(165 uA a side, gm 0.8 mS, 25 ps to resolve), so the model's comparator
+noise is pessimistic.
+
+6.4 Integrated input noise beyond the preamplifier bandwidth
+------------------------------------------------------------
+
+ngspice's inoise_total keeps integrating the input-referred density far
+beyond the preamplifier's bandwidth and read 1.34 mV at tt. The block run
+takes the output noise integrated from 1 MHz to 20 GHz divided by the gain
+instead, 2.96 mV / 5.71 = 0.52 mV.
+
+6.5 Raw offsets beyond the trip ramps and grid hysteresis
+---------------------------------------------------------
+
+The first per-sample slice runs searched the raw trip over +-12 mV in
+2.4 mV steps. Two tt samples read -8.95 and 5.45 mV, so a sample beyond the
+window was likely among thirty, and the bench would have failed on it. A
+slice whose trip lies outside the ramps now runs again on +-36 mV ramps of
+the same eleven fires, with 60 mV forced for the packets. Both ramps run on
+one grid, so a hysteresis well under a step reads as zero or as a whole step
+(1.2 mV of hysteresis after halving). In the model loop 1.2 mV of hysteresis
+left up to 2.04 mV of offset over 200 noise seeds, a false failure of the
+offset row. A rising and falling difference of one step or less is now below
+the ramps' resolution and taken as zero. The fine 0.25 mV ramps of the
+transistor closed loop (clean-clone run of 2026-12-20, 18:49) put the rising
+and falling trips of the calibrated slices within 0.2 mV of each other in
+every sample. The ten ss samples then read 0.013 to 1.24 mV
+(`signoff sim signoff/cicar.toml calibration --corner ss`, model).
+

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cicar.calibration import PERIOD, fire_time, ramp_schedule, ramp_trip, waveforms
+from cicar.calibration import PERIOD, fire_time, main, ramp_schedule, ramp_trip, waveforms
 from cicar.trip import TripError, both_set_count
 
 CASES = Path(__file__).parent / "cases"
@@ -133,3 +133,16 @@ def test_cal_both_set_windows():
     d0 = [VDD if 5e-9 <= time <= 7e-9 or 12e-9 <= time <= 15e-9 else 0.0 for time in times]
     windows = [(0.0, 4.2e-9), (4.5e-9, 8.7e-9), (9e-9, 13.2e-9)]
     assert both_set_count(times, d1, d0, windows, VDD / 2) == 1
+
+
+def test_unknown_argument_fails(capsys):
+    assert main(["--closed"]) == 2
+    assert "unknown arguments --closed" in capsys.readouterr().err
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert main([]) == 1
+    assert main(["--closed-loop"]) == 1
+    assert "is not set" in capsys.readouterr().err

@@ -3,12 +3,18 @@
 # ----------------------------------------------------------------------
 """Offset calibration testbench: run as ``python3 -m cicar.calibration``.
 
-One slice, with its own mismatch draw, calibrates for 128 decisions from a
-mid-rail integrator reset. Calibration is then frozen and the trip point is
-searched in the same
-deck, first over +-10 mV in 1 mV steps and then over +-2.5 mV in 0.25 mV
-steps, each time rising and falling. A trip beyond the fine window keeps
-its coarse value. The figure is the worse of the two directions.
+Each mismatch sample runs the block runs of cicar.blockruns (the extracted
+slice, the schematic preamp and the comparator, all with the sample's
+draw), and the model calibrates that slice for 128 decisions from a
+mid-rail integrator reset. The figure is the model's offset left after the
+last decision.
+
+With ``--closed-loop`` the transistor slice calibrates for 128 decisions
+itself instead. Calibration is then frozen and the trip point is searched
+in the same deck, first over +-10 mV in 1 mV steps and then over +-2.5 mV
+in 0.25 mV steps, each time rising and falling. A trip beyond the fine
+window keeps its coarse value. The figure is the worse of the two
+directions.
 """
 
 import os
@@ -320,10 +326,34 @@ def run():
     print(f"offset_mv = {worst_magnitude(offsets.values()) * 1e3:.4f}")
 
 
-def main():
+def run_model():
+    from cicar.blockruns import first_step, model_parameters, model_seed
+    from cicar.model import calibrate
+
+    workdir, vdd, include_lines = setup()
+    parameters = model_parameters(workdir, vdd, include_lines)
+    result = calibrate(parameters, decisions=CAL_FIRES, forced_v=0.0, seed=model_seed())
+    step = first_step(parameters.integrator_v, parameters.aux_curve)
+    print(f"note: model loop of {CAL_FIRES} decisions, first change at decision "
+          f"{result.first_alternation}")
+    print(f"raw_offset_mv = {parameters.offset_v * 1e3:.4f}")
+    print(f"hysteresis_mv = {parameters.hysteresis_v * 1e3:.4f}")
+    print(f"step_uv = {step * 1e6:.2f}")
+    print(f"noise_uv = {parameters.noise_v * 1e6:.1f}")
+    print(f"offset_mv = {abs(result.offset_v) * 1e3:.4f}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--closed-loop"]):
+        print(f"error: unknown arguments {' '.join(argv)}", file=sys.stderr)
+        return 2
     try:
-        run()
-    except (BenchError, TripError) as error:
+        if argv:
+            run()
+        else:
+            run_model()
+    except (BenchError, TripError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,11 +9,14 @@ decisions_20mv counts the decisions from reset up to the first one that
 differs from its predecessor, that is until the correction has reached the
 forced offset to within one step. residual_mv is the input-referred offset
 left after 128 decisions, and cal_bothset counts the fires whose cal latch
-held D1 and D0 high together before its clear.
+held D1 and D0 high together before its clear. The same slice's block runs
+then give the model its parameters, and model_decisions_20mv and
+model_residual_mv are the model's figures for the same case.
 """
 
 import sys
 
+from cicar.blockruns import model_parameters
 from cicar.calibration import (
     CAL_FIRES,
     CLEAR_START,
@@ -23,6 +26,7 @@ from cicar.calibration import (
     setup,
     stream,
 )
+from cicar.model import calibrate
 from cicar.trip import TripError, both_set_count, first_alternation
 
 FORCED_OFFSET = 20e-3
@@ -40,11 +44,16 @@ def run():
     print(f"decisions_20mv = {first_alternation(decisions)}")
     print(f"residual_mv = {abs(offsets['f']) * 1e3:.4f}")
 
+    parameters = model_parameters(workdir, vdd, include_lines)
+    result = calibrate(parameters, decisions=CAL_FIRES, forced_v=FORCED_OFFSET, seed=1)
+    print(f"model_decisions_20mv = {result.first_alternation}")
+    print(f"model_residual_mv = {abs(result.offset_v) * 1e3:.4f}")
+
 
 def main():
     try:
         run()
-    except (BenchError, TripError) as error:
+    except (BenchError, TripError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

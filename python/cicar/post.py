@@ -112,6 +112,7 @@ def run_dc_levels(data, args):
     _, vdiff, codes = conversions(data, args.threshold, args.after)
     centres = -FULL_SCALE / 2 + (np.array(args.levels) + 0.5) * LSB
     errors = []
+    picked = []
     for level, centre in zip(args.levels, centres):
         settled = np.flatnonzero(np.abs(vdiff - centre) < 0.1 * LSB)
         if settled.size == 0:
@@ -119,9 +120,36 @@ def run_dc_levels(data, args):
         got = codes[settled[-1]]
         errors.append(abs(int(got) - level))
         print(f"level {level:3d}: code {got:3d}")
+        picked.append(settled[-1])
     print(f"code_error_max = {max(errors)}")
+    if args.model:
+        model_agreement(vdiff, codes, args.levels, picked)
     print(f"latch_strays = {latch_strays(data, args.threshold)}")
     print(f"overlaps = {overlaps(data, args.threshold)}")
+
+
+def model_agreement(vdiff, codes, levels, picked):
+    """Model codes for the same sampled inputs, compared on the picked conversions.
+
+    The model runs at the corner without mismatch and noise, calibrating in
+    the background from reset as the transistors do.
+    """
+    from .deckrun import BenchError
+    from .model import ModelError
+    from .modelbench import Corner
+
+    try:
+        corner = Corner()
+        corner.characterise("dc_levels_model")
+        converter = corner.converter(1, mismatch=False, noise=False, settle=False)
+        model = [converter.convert(float(value)) for value in vdiff]
+    except (BenchError, ModelError) as error:
+        raise WaveformError(f"model: {error}") from error
+    differences = []
+    for level, index in zip(levels, picked):
+        differences.append(abs(model[index] - int(codes[index])))
+        print(f"level {level:3d}: model {model[index]:3d}, transistors {int(codes[index]):3d}")
+    print(f"model_error_max = {max(differences)}")
 
 
 def wake_time(read_times, codes, code, settled):
@@ -163,6 +191,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=7)
     parser.add_argument("--levels", type=int, nargs="+",
                         default=[3, 20, 47, 63, 64, 79, 100, 127, 128, 143, 170, 191, 192, 207, 234, 252])
+    parser.add_argument("--model", action="store_true", help="compare the model's codes (dc_levels)")
     parser.add_argument("--enable", type=float, default=0.0, help="enable edge of the wake, s")
     parser.add_argument("--code", type=int, default=127)
     parser.add_argument("--settled", type=int, default=4)

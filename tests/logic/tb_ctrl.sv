@@ -39,7 +39,10 @@ module tb_ctrl;
     .PCHG(PCHG), .PDMP(PDMP), .RSTI(RSTI),
     .DOUT(DOUT), .DVALID(DVALID), .READY(READY));
 
-  always #4 CLK = ~CLK;
+  // The host may stop CLK, so the clock holds its level while clk_on is low
+  reg clk_on = 1'b1;
+
+  always #4 if (clk_on) CLK = ~CLK;
 
   // Clock gate function
   wire SAMPLE  = (!CLK && SP) || (CLK && SQ) || (SP && SQ);
@@ -439,6 +442,9 @@ module tb_ctrl;
       off_edges = 0;
   end
 
+  // A reset during power-down restarts the comparison
+  always @(negedge RST_N) off_edges = 0;
+
   // --------------------------------------------------------------------
   // Stimulus
   // --------------------------------------------------------------------
@@ -501,7 +507,37 @@ module tb_ctrl;
     end
   endtask
 
+  // Power-down state that RST_N forces at once, with or without CLK
+  task automatic expect_parked(input string when);
+    begin
+      checks = checks + 1;
+      if (!(!BIAS_EN && PD && !LEN && !SEL_A && !SEL_B && !SEL_C && !SEL_D && !SEL_CAL
+            && !SP && !SQ && CLR && CLRC && !CUR_A && !CUR_B && !CUR_C && !CUR_D
+            && !PAST_A && !PAST_B && !PAST_C && !PAST_D && !PCHG && !PDMP && RSTI
+            && DOUT === 8'd0 && !DVALID && !READY))
+        fail($sformatf("outputs not parked %0s", when));
+      if (^outputs === 1'bx) fail($sformatf("unknown output %0s", when));
+    end
+  endtask
+
+  // Stop CLK low, just after a falling edge
+  task automatic clock_stop;
+    begin
+      @(negedge CLK);
+      #1 clk_on = 1'b0;
+    end
+  endtask
+
+  task automatic clock_start;
+    begin
+      clk_on = 1'b1;
+      @(posedge CLK);
+      #1;
+    end
+  endtask
+
   integer waited, strobes, i;
+  reg [32:0] outputs_stopped;
 
   initial begin
     if ($test$plusargs("vcd")) begin
@@ -603,6 +639,61 @@ module tb_ctrl;
     cycles(40);
     CAL_EN = 1'b1;
     cycles(40);
+
+    // CLK stopped through a power-down longer than the hold limit. Control
+    // cannot count the stop, so the correction stays trusted without RST_N.
+    enable_off(2, 1.0);
+    cycles(10);
+    clock_stop();
+    outputs_stopped = outputs;
+    #150_000;
+    if (outputs !== outputs_stopped) fail("output moved while CLK was stopped");
+    clock_start();
+    cycles(5);
+    enable_on();
+    wait_ready(200, waited);
+    $display("150 us clock stop without reset: READY after %0d periods", waited);
+    if (!READY || waited > 72) fail("READY late after a clock stop without reset");
+    cycles(30);
+
+    // RST_N while off with CLK stopped, released before CLK restarts
+    enable_off(3, 1.0);
+    cycles(10);
+    clock_stop();
+    #150_000 RST_N = 1'b0;
+    #0.5 expect_parked("at RST_N with CLK stopped");
+    #40 RST_N = 1'b1;
+    #0.5 expect_parked("after RST_N with CLK stopped");
+    #1000 expect_parked("with CLK still stopped");
+    clock_start();
+    cycles(20);
+    expect_parked("after CLK restarts with EN low");
+    enable_on();
+    wait_ready(2000, waited);
+    $display("reset with CLK stopped: READY after %0d periods, %0d decisions", waited, r_dumps);
+    if (!READY) fail("READY never rose after a reset with CLK stopped");
+    if (r_dumps < 128 || waited < 64 + 128 * 5)
+      fail("READY before the bias count and 128 decisions after a reset with CLK stopped");
+    cycles(30);
+
+    // RST_N with CLK stopped, EN raised before CLK restarts
+    enable_off(0, 3.0);
+    cycles(10);
+    clock_stop();
+    #2000 RST_N = 1'b0;
+    #0.5 expect_parked("at RST_N with CLK stopped, second case");
+    #40 RST_N = 1'b1;
+    #100 enable_on();
+    #1000 expect_parked("with EN high and CLK stopped");
+    clock_start();
+    wait_ready(2000, waited);
+    $display("reset with CLK stopped, EN first: READY after %0d periods, %0d decisions",
+             waited, r_dumps);
+    if (!READY) fail("READY never rose after EN and a reset with CLK stopped");
+    if (r_dumps < 128 || waited < 64 + 128 * 5)
+      fail("READY early after EN and a reset with CLK stopped");
+    count_valid(60, strobes);
+    if (strobes != 12) fail($sformatf("%0d DVALID strobes in 12 frames after the reset", strobes));
 
     enable_off(1, 1.0);
     cycles(40);

@@ -68,7 +68,7 @@ When EN rises, BIAS_EN rises on the first rising edge that sees the synchronised
 
 RSTI is high in reset and through the bias-good count of a wake-up whose correction is not trusted. It stays high through the power-down that follows a reset, and it never rises while the converter is off. The first packet is taken at the first F0 after RSTI has fallen.
 
-The long power-down is counted in CLK periods. If CLK stops during a power-down, the count stops with it, and a correction held longer than 100 us is then still trusted.
+The long power-down is counted in CLK periods. If CLK stops during a power-down, the count stops with it. A host that stops CLK while EN is low must therefore assert RST_N before it raises EN again, unless the stop lasted less than 100 us. RST_N parks every output at once, also with CLK stopped, and the next wake waits for the bias-good count and 128 calibration decisions.
 
 With CAL_EN low no packet is taken, CLRC stays high and PCHG and PDMP stay low. If CAL_EN is low when the bias-good count ends, the calibration wait is dropped and READY follows the count. Raising CAL_EN later starts calibration without lowering READY.
 
@@ -94,4 +94,4 @@ The output vector is ordered as follows.
 
 ## 6. Verification
 
-`tests/logic/run.sh` runs the Icarus testbench and the reset test and prints `failures` and `unknown_outputs`. The testbench models the twelve step latches, the done gates and the cal latch, converts a fixed code sequence and checks every output at each half period against a reference of the frame. It covers EN falling in each phase, short and long power-downs, CAL_EN low, near-ties left undecided, and RST_N while off and while converting. The reset test drives every input unknown during reset and fails on any output bit that is unknown afterwards.
+`tests/logic/run.sh` runs the Icarus testbench and the reset test and prints `failures` and `unknown_outputs`. The testbench models the twelve step latches, the done gates and the cal latch, converts a fixed code sequence and checks every output at each half period against a reference of the frame. It covers EN falling in each phase, short and long power-downs, CLK stopped through a power-down with and without RST_N, CAL_EN low, near-ties left undecided, and RST_N while off and while converting. The reset test drives every input unknown during reset and fails on any output bit that is unknown afterwards.
