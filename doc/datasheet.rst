@@ -93,6 +93,46 @@ ss     ss      1.62 V  -40 C       high
 ff     ff      1.98 V  85 C        low
 ====== ======= ======= =========== =======================
 
+4. Electrical characteristics
+=============================
+
+The figures below are taken from signoff's specification table of the
+clean-clone run of ``.ci/run`` started on 2026-12-20 at 23:21 (commit
+66e58f7). Transistor figures come from the whole converter or its blocks
+with the three quantizer slices simulated from their extracted layout and
+every other block from its schematic, with nominal devices. Min and max are
+over the tt, ss and ff corners, and typ is tt. Model figures are the
+Python model's, fed by block runs at the same corner.
+
+================================================ ======== ======== ======== ====== ==========================
+Parameter                                        Min      Typ      Max      Unit   Source
+================================================ ======== ======== ======== ====== ==========================
+Resolution                                                8                 bit
+Conversion rate                                           25                MS/s
+SNDR, 64 conversions, fin = 7/64 fs, -0.5 dBFS            49.41             dB     transistors, extracted
+                                                                                   slices, tt only
+SNDR, fin near fs/10, worst of 20 draws          47.67    48.17    48.17    dB     model
+DC levels, worst code error (16 levels)          0        0        1        code   transistors
+Model against transistors, worst code difference 0        0        1        code   model and transistors
+Active power, analog blocks and drivers                   1.51              mW     transistors, tt only
+Power-down current, analog blocks and drivers    0.111    0.142    1.03     uA     transistors
+Wake-up, EN to first code within one code        0.082    0.122    0.123    us     transistors
+Settling, latch edge to 0.5 LSB                  2.54     2.69     3.24     ns     extracted slice,
+                                                                                   schematic networks
+Bias start-up to 5 percent                       47.6     58.3     84.8     ns     transistors
+Correction range, smaller direction              36.7     46.7     57.4     mV     extracted slice
+Offset after calibration, worst of 10 samples    0.66     0.66     1.24     mV     model on extracted-slice
+                                                                                   block runs
+Held correction drift, 100 us at 85 C            0.0016   0.0016   0.10     mV     extracted slice
+Top-plate residue at the calibration fire        0.0011   0.0020   0.021    LSB    transistors, core
+================================================ ======== ======== ======== ====== ==========================
+
+In the table the first SNDR line is the transistor record at the typical
+corner alone, because a whole-converter record of 64 conversions is long.
+The model carries SNDR to every corner. The ss corner reads levels 63 and
+127 one code high on transistors (design note 1.9), and the model reads them
+at their ideal codes, so the two differ by one code there.
+
 5. Frame timing
 ===============
 
@@ -125,34 +165,6 @@ the sum of 64, 16, 4 and 1 times the number of high decisions of each group,
 which is also what the capacitors apply, so a bubble in the three decisions of
 a group stays consistent. DOUT and DVALID are driven at F0, four periods
 (32 ns) after the sampling instant of their conversion.
-
-8. Layout and area
-==================
-
-The quantizer slice (preamplifier with its auxiliary pair, comparator, the
-five latches and the integrator) is drawn by ``layout/cicar_slice.py`` and
-built by ``make layout``. The main and auxiliary input pairs are
-common-centroid, the load and degeneration resistors are interdigitated with
-dummies, and each integrator capacitor is interleaved with its mirror and
-surrounded by dummy units. The slice is DRC- and LVS-clean, and every
-sign-off run simulates the three slices from its extracted netlist. The
-other blocks are simulated from their schematics with estimated wire loads.
-
-.. image:: slice_layout.png
-   :alt: Quantizer slice layout
-
-The conversion control goes through the stock OpenROAD flow on the sky130hd
-library (``make flow``, ``flow/run.sh``). Area is reported and not bound.
-The table below gives the areas.
-
-=================================== ============== =========================
-Part                                Area           Source
-=================================== ============== =========================
-Quantizer slice                     39,568 um2     drawn, 206.1 x 192.0 um
-Three slices                        118,704 um2    drawn
-Control, standard cells             4,695 um2      routed, 416 logic cells
-Control, die of the flow run        7,573 um2      routed, 87.0 x 87.0 um
-=================================== ============== =========================
 
 6. Power-down and wake-up
 =========================
@@ -206,3 +218,165 @@ in 1 us, RST_N held low      then converts                     code 0.141 us aft
 
 The first conversion after each wake is sampled 12 ns after BIAS_EN rises
 and reads wrong. It is never marked by DVALID.
+
+The plot shows DOUT and the VDDA current around a wake with a held
+correction at tt, from the burst testbench (transistors, extracted slices,
+clean-clone run of 2026-12-20 at 18:49, whose circuit is unchanged since).
+The input sits at code 127, and the one wrong code is the conversion that
+was sampled as BIAS_EN rose.
+
+.. image:: wake_up.png
+   :alt: Wake-up with a held correction at tt
+
+7. Calibration
+==============
+
+At R1 of every frame the top plates are shorted, so each comparator decides
+the sign of its own offset. The cal latch steers a 20 fF packet capacitor to
+VREFP or VREFN while the frame converts, and the packet is shared with the
+7.4 pF integrator capacitor between F0 and R1 of the next frame. The
+integrator is differential, with mirrored packets, and drives a degenerated
+auxiliary pair in the preamplifier. A fire that leaves the cal latch clear
+moves no charge. RST_N shorts both integrator capacitors to VCM, which is
+zero correction, and READY then waits for 128 decisions (5.1 us at 25 MS/s).
+Each decision moves the correction by about 0.5 mV at the input, less as the
+integrator nears the packet references, so the loop settles to within one
+step of the offset and then dithers about it.
+
+The calibration figures are listed below. Transistor figures come from the
+extracted slice. The offset after calibration is the model's, fed at each
+mismatch sample by runs of that sample's extracted slice and its schematic
+preamplifier and comparator.
+
+============================================= ======== ======== ======== ====== =======================
+Quantity                                      tt       ss       ff       Unit   Source
+============================================= ======== ======== ======== ====== =======================
+Correction range, smaller direction           46.7     36.7     57.4     mV     extracted slice
+Step per decision at reset, input-referred    473      468      497      uV     block runs
+Decisions from reset to correct 20 mV         47       44       46       count  extracted slice
+Same, model                                   52       54       48       count  model
+Offset left after 128 decisions, 20 mV forced 0.20     0.62     0.30     mV     extracted slice
+Same, model                                   0.68     0.59     0.96     mV     model
+Offset after 128 decisions, worst of 10       0.66     1.24     0.73     mV     model on block runs
+samples
+Drift of the held correction, 100 us at 85 C  0.0016   0.0039   0.10     mV     extracted slice
+============================================= ======== ======== ======== ====== =======================
+
+The row limits are 20 mV of range, 128 decisions, 2 mV of offset left and
+3 mV of drift. All are from the clean-clone run of 2026-12-20 at 23:21. The
+transistor closed loop of the offset record (``make calibration-sweep``)
+read at most 0.64, 0.56 and 0.53 mV at tt, ss and ff in the clean-clone run
+of 2026-12-20 at 18:49, when CI still ran it. The model's offset includes
+one draw of its comparator noise, which is pessimistic (section 9), so it
+reads higher than the transistor loop.
+
+.. image:: model_calibration.png
+   :alt: Calibration from reset with 20 mV forced, model
+
+8. Layout and area
+==================
+
+The quantizer slice (preamplifier with its auxiliary pair, comparator, the
+five latches and the integrator) is drawn by ``layout/cicar_slice.py`` and
+built by ``make layout``. The main and auxiliary input pairs are
+common-centroid, the load and degeneration resistors are interdigitated with
+dummies, and each integrator capacitor is interleaved with its mirror and
+surrounded by dummy units. The slice is DRC- and LVS-clean, and every
+sign-off run simulates the three slices from its extracted netlist. The
+other blocks are simulated from their schematics with estimated wire loads.
+
+.. image:: slice_layout.png
+   :alt: Quantizer slice layout
+
+The conversion control goes through the stock OpenROAD flow on the sky130hd
+library (``make flow``, ``flow/run.sh``). Area is reported and not bound.
+The table below gives the areas.
+
+=================================== ============== =========================
+Part                                Area           Source
+=================================== ============== =========================
+Quantizer slice                     39,568 um2     drawn, 206.1 x 192.0 um
+Three slices                        118,704 um2    drawn
+Control, standard cells             4,695 um2      routed, 416 logic cells
+Control, die of the flow run        7,573 um2      routed, 87.0 x 87.0 um
+=================================== ============== =========================
+
+9. Model and noise
+==================
+
+``python/cicar/model.py`` models the converter from its equations. Each
+C-net side is two top-plate nodes joined by the bridge, with every unit
+capacitor drawn from the PDK's MIM density and edge at the corner and its
+mismatch coefficient (SKY130 combined device models, global model
+parameters, MIM capacitor Ca). The capacitor sizes are read from the
+netlist, and the node parasitics from two AC runs of the C-net. Each slice
+is a comparator with a raw offset, hysteresis and input-referred noise,
+whose trip point moves with the integrator through the auxiliary pair's
+measured transfer curve. The three comparators resolve two bits a step with
+the presets and the bubble-tolerant code of the control, the integrators
+calibrate in the background once a frame, and kT/C is added at each
+sampling instant. Raw offsets of the 20 mismatch draws have the input pair's
+Pelgrom sigma (3.64 mV).
+
+The block runs at each corner give the parameters below (model bench in
+the clean-clone run of 2026-12-20 at 23:21). Noise from .noise is an
+estimate, because ngspice has no periodic noise analysis and its devices
+are silent in transient runs. The comparator
+estimate is taken at the balanced operating point during evaluation and is
+about 2.5 times a 4kT/(gm t) estimate of the same comparator, so the model's
+noise is pessimistic.
+
+================================================ ======== ======== ======== ====== ========================
+Parameter                                        tt       ss       ff       Unit   Source
+================================================ ======== ======== ======== ====== ========================
+Y-node parasitic of each C-net side              23.1     24.1     21.4     fF     AC runs, schematic C-net
+X-node parasitic of each C-net side              28.8     29.9     27.1     fF     AC runs, schematic C-net
+Preamplifier gain                                5.71     5.72     5.70            schematic preamplifier
+Preamplifier output time constant                0.138    0.160    0.116    ns     schematic preamplifier
+Aux correction at the integrator ends            +-44     +-32     +-57     mV     schematic preamplifier
+Raw slice offset, nominal devices                -1.15    -1.11    -1.17    mV     extracted slice
+Hysteresis (below the 2.4 mV ramp resolution)    0        0        0        mV     extracted slice
+Preamplifier noise at the slice input            519      422      606      uV rms .noise estimate
+Comparator noise at the slice input              403      777      280      uV rms .noise estimate
+kT/C at the input                                196      157      237      uV rms model, from the
+                                                                                   C-net capacitances
+================================================ ======== ======== ======== ====== ========================
+
+The preamplifier noise is integrated from 1 MHz to 20 GHz at its output and
+divided by its gain. The poly load resistors give 6.7 to 7.9 percent of that
+output noise, and the block run fails if they give none.
+
+The model's figures follow. SNDR at fs/10 is the worst of 20 mismatch draws
+(model bench). The long records come from ``make records`` (started
+2026-12-21 at 00:31), with one mismatch draw for the spectrum and for SNDR
+against frequency, and the worst of 20 draws for DNL and INL from the code
+density of 32,768 conversions. The model holds no track bandwidth and no
+switch nonlinearity, so its SNDR does not fall with input frequency. The
+transistor sine record at 7/64 fs (section 4) carries those effects.
+
+=================================================== ======== ======== ======== ====== =================
+Figure                                              tt       ss       ff       Unit   Source
+=================================================== ======== ======== ======== ====== =================
+SNDR near fs/10 (103/1024 fs), worst of 20 draws    48.17    47.67    47.88    dB     model bench
+SNDR, 8,192 conversions at 821/8192 fs, draw 1      48.36    47.88    48.14    dB     make records
+ENOB of the same record                             7.74     7.66     7.71     bit    make records
+DNL, worst of 20 draws                              0.26     0.30     0.47     LSB    make records
+INL, worst of 20 draws                              0.13     0.18     0.29     LSB    make records
+SNDR, lowest of eight inputs up to 0.497 fs         48.42    47.60    48.10    dB     make records
+=================================================== ======== ======== ======== ====== =================
+
+The code density of 32,768 conversions puts about 130 conversions in each
+code, so about 0.09 LSB of each DNL figure is counting noise.
+
+.. image:: model_spectrum.png
+   :alt: Model spectrum at tt
+
+.. image:: model_linearity.png
+   :alt: Model DNL and INL at tt
+
+The model and the transistors are compared on the sixteen DC levels of the
+dc_levels testbench at each corner, where the model converts the same
+sampled inputs with that corner's block parameters. They agree exactly at
+tt and ff. At ss the transistors read levels 63 and 127 one code high and
+the model reads them at their ideal codes, a worst difference of one code
+(clean-clone run of 2026-12-20 at 23:21).

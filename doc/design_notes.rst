@@ -449,3 +449,14 @@ and falling trips of the calibrated slices within 0.2 mV of each other in
 every sample. The ten ss samples then read 0.013 to 1.24 mV
 (`signoff sim signoff/cicar.toml calibration --corner ss`, model).
 
+
+6.6 Model agreement in the dc_levels post-processing
+----------------------------------------------------
+
+The first dc_levels run with the model (tt) lost its figures, because the
+post-processing opened the file that SIGNOFF_HEADER names, and a deck
+bench's run folder holds no header file: signoff writes the header into
+run.sp, ahead of its .include of cells.spice. The model now takes those
+lines of run.sp as its header when the file is missing, and the C-net as the
+deck simulated it from run.sp too. Rerun on the same waveforms, the post
+read model_error_max 0 at tt in 70 CPU-seconds.

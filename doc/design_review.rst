@@ -267,10 +267,43 @@ below gives each finding and the run that now covers it.
        cal latch both-set count at zero; overlaps bounded at zero in every
        whole-converter bench; the latch bench bounds both-set at zero.
      - calreach, latch, overlaps rows
-     - calreach 47, 44 and 46 decisions, 0.20, 0.62 and 0.30 mV left, no both-set at tt, ss and ff (clean-clone run)
+     - calreach 47, 44 and 46 decisions, 0.20, 0.62 and 0.30 mV left, no both-set at tt, ss and ff (clean-clone run); the model predicts 52, 54 and 48 decisions and 0.68, 0.59 and 0.96 mV for the same case (clean-clone run of 2026-12-20, 23:21)
    * - B5
      - Nothing showed that the top-plate ratchet of L2 was fixed.
      - A residue bench steps the core's input by full scale at F0 and bounds
        the top-plate difference at the R1 fire.
      - residue
      - 0.0078, 0.00067 and 0.0022 LSB at ss, tt and ff with schematic slices, 0.021 LSB at ss with drawn slices; dc_levels at ss 0 codes (schematic slices) and 1 code (drawn slices)
+
+5. Planted faults
+=================
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a
+copy. The table gives the figure each one read in the clean-clone run of
+2026-12-20 at 23:21, where all four were caught.
+
+.. list-table:: Planted faults and their figures
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Fault
+     - Slip
+     - Row
+     - Figure
+   * - weak_latch_driver
+     - the two drivers after step latch (2, a) at a tenth of their drive
+     - settle_codes
+     - code error 16 and settling 5.74 ns at ss
+   * - double_bridge
+     - both bridge capacitors of the C-net given m=2
+     - sndr_model
+     - 31.1, 30.8 and 30.9 dB at tt, ss and ff (model)
+   * - swap_cur_groups
+     - two CUR groups swapped in the control
+     - logic_bench
+     - 4,691 failures
+   * - lvs_unequal_loads
+     - slice load resistors of unequal length in the layout
+     - lvs
+     - LVS mismatch
+
