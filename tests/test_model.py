@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------
 # test_model.py           behavioural model against known answers
 # ----------------------------------------------------------------------
-import math
 
 import numpy as np
 import pytest

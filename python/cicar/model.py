@@ -241,15 +241,6 @@ class Network:
             # dX = (Cyy Qx + Cb Qy) / det for charge Qx on X and Qy on Y
             self.gain[side] = np.where(on_x, cyy, bridge) * values / determinant
 
-    def capacitance(self, side):
-        by_key = {(c.group, c.position): c for c in self.geometry.sides[side]}
-        return sum(self.coefficients.capacitance(*unit) for key in self.order for unit in by_key[key].units)
-
-    def top_plate(self, levels_p, levels_n, vin):
-        """X(P) - X(N) for bottom-plate levels (arrays in self.order) after sampling vin."""
-        vin_p, vin_n = VCM + vin / 2, VCM - vin / 2
-        return self.gain["p"] @ (levels_p - vin_p) - self.gain["n"] @ (levels_n - vin_n)
-
     def contributions(self):
         """Per capacitor, X(P) - X(N) with it high and with it low, less the input term.
 

@@ -9,8 +9,6 @@ coherent sine near fs/10 for 20 fixed-seed mismatch draws. sndr_db is the
 worst draw.
 """
 
-import argparse
-import math
 import os
 import re
 import sys
@@ -22,13 +20,11 @@ from cicar import blockruns
 from cicar.blockruns import first_step
 from cicar.deckrun import BenchError, simulate
 from cicar.model import (
-    LSB,
     Comparator,
     Converter,
     ModelError,
     Network,
     SliceParameters,
-    calibrate,
     input_pair_sigma,
     mim_coefficients,
     read_network,

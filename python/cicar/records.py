@@ -122,7 +122,7 @@ def calibration(corner):
         trace.append(comparator.trip() - 0.02)
     np.savetxt(folder() / "calibration.txt", np.column_stack([np.arange(1, 193), np.array(trace) * 1e3]),
                fmt=["%d", "%.4f"], header="decision offset_mv")
-    print(f"note: 20 mV forced, nominal slice (model)")
+    print("note: 20 mV forced, nominal slice (model)")
     print(f"decisions_20mv = {result.first_alternation}")
     print(f"residual_mv = {abs(result.offset_v) * 1e3:.4f}")
 
