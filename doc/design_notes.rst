@@ -460,3 +460,15 @@ run.sp, ahead of its .include of cells.spice. The model now takes those
 lines of run.sp as its header when the file is missing, and the C-net as the
 deck simulated it from run.sp too. Rerun on the same waveforms, the post
 read model_error_max 0 at tt in 70 CPU-seconds.
+
+6.7 Mode-change reader
+----------------------
+
+The first supply-ramp record (`make modes`, modes_ramp at tt) lost its
+figures, because the reader asked for the column i(vdda), which wrdata names
+vdda#branch. Its settled-input test also failed at first: it compared every
+sample of the input in the 25 ns before each sampling instant, where the
+sampling kickback at the pins reaches 366 mV peak to peak. The reader now
+takes the current column by its wrdata name and compares only the input
+25 ns before the instant with the input at the instant. The record was run
+again from one clean command.
