@@ -74,8 +74,8 @@ VBPN bpn 0 PWL(0 {vcm} {a1-1.6n} {vcm} {a1-1.5n} {vcm-hz*lo1} {e1} {vcm-hz*hi1}
 + {a2-1.6n} {vcm} {a2-1.5n} {vcm-hz*lo2} {e2} {vcm-hz*hi2} {e2+9.5n} {vcm-hz*hi2} {e2+9.6n} {vcm})
 
 * ---- slice ------------------------------------------------------------
-XC clk selcal sela pclk dclk cclk rstp samp latch armcal arma pchg pdmp clrc clr rsti sampt samptb vddd 0 slice_controls
-XF latch armcal arma pchg pdmp clrc clr rsti sampt samptb bpp bpn vbn vrefp vrefn vcm q1a q0a
+XC clk selcal sela pclk dclk cclk rstp samp latch armcal arma pchg pdmp clrc clr rsti sampt vddd 0 slice_controls
+XF latch armcal arma pchg pdmp clrc clr rsti sampt bpp bpn vbn vrefp vrefn vcm q1a q0a
 + vdda vddd 0 slice_fixture vos=18m
 
 * Gear integration: with trapezoidal steps of a nanosecond the comparator

@@ -35,7 +35,7 @@ CVBN vbn 0 30f
 VCLK clk  0 PULSE(0 {vdd} {t0}      100p 100p 3.9n {tper})
 VCLR cclk 0 PULSE(0 {vdd} {t0+4.2n} 100p 100p 3.3n {tper})
 VSLA sela 0 PWL(0 0 {t0-3n} 0 {t0-2.9n} {vdd})
-XC clk 0 sela 0 0 cclk 0 0 latch armcal arma pchg pdmp clrc clr rsti sampt samptb vddd 0 slice_controls
+XC clk 0 sela 0 0 cclk 0 0 latch armcal arma pchg pdmp clrc clr rsti sampt vddd 0 slice_controls
 
 * ---- input ------------------------------------------------------------
 * Differences 0, +d1, -d1, 0, +d2, -d2, repeated four times, split evenly

@@ -66,8 +66,8 @@ VBPN bpn 0 PWL(0 {vcm}
 + {t0+ns*tper-1.6n} {vcm} {t0+ns*tper-1.5n} {vcm-hz*na} {t0+ne*tper} {vcm-hz*nb} {t0+ne*tper+6.5n} {vcm-hz*nb} {t0+ne*tper+6.6n} {vcm})
 
 * ---- slice ------------------------------------------------------------
-XC clk selcal sela pclk dclk cclk rstp samp latch armcal arma pchg pdmp clrc clr rsti sampt samptb vddd 0 slice_controls
-XF latch armcal arma pchg pdmp clrc clr rsti sampt samptb bpp bpn vbn vrefp vrefn vcm q1a q0a
+XC clk selcal sela pclk dclk cclk rstp samp latch armcal arma pchg pdmp clrc clr rsti sampt vddd 0 slice_controls
+XF latch armcal arma pchg pdmp clrc clr rsti sampt bpp bpn vbn vrefp vrefn vcm q1a q0a
 + vdda vddd 0 slice_fixture vos=0
 
 * ---- integrator drive -------------------------------------------------

@@ -100,10 +100,14 @@ XCORE vinp vinn vrefp vrefn vcm latch_i arma_i armb_i armc_i armd_i s_low sample
 + bias_en q_a1 q_a2 q_a3 q_b1 q_b2 q_b3 q_c1 q_c2 q_c3 q_d1 q_d2 q_d3 vdda 0
 + cicar_core
 
-.save v(vdda) v(xcore.latch) v(xcore.sample) v(xcore.samptb)
+.save v(vdda) v(vcm) v(xcore.latch) v(xcore.sample) v(xcore.topg)
 .save v(xcore.xp1) v(xcore.xn1) v(xcore.xp2) v(xcore.xn2) v(xcore.xp3) v(xcore.xn3)
+.save v(xcore.xcnet1.yp) v(xcore.xcnet1.yn) v(xcore.xcnet2.yp) v(xcore.xcnet2.yn)
+.save v(xcore.xcnet3.yp) v(xcore.xcnet3.yn)
 .save v(q_a1) v(q_a2) v(q_a3) v(q_b1) v(q_b2) v(q_b3)
 .save v(q_c1) v(q_c2) v(q_c3) v(q_d1) v(q_d2) v(q_d3)
+.save v(xcore.sampt) v(xcore.xdtopg.top) v(xcore.xdtopg.bottom) v(xcore.xdtopg.pass)
+.save v(xcore.xdtopg.cascode) v(xcore.xdtopg.release)
 
 * ----------------------------------------------------------------------
 * Run and figures
@@ -157,12 +161,36 @@ if rise_lsb > fall_lsb
   let residue = rise_lsb
 end
 
-* Sampling order at F1 of frame 1: the top-plate PMOS must be off before the
-* bottom plates leave the input.
-meas tran t_top when v(xcore.samptb)=0.9*half*2 rise=2
+* Sampling order at F1 of frame 1: the top-plate switches must be off before
+* the bottom plates leave the input.
+meas tran t_top when v(xcore.topg)=v(vcm) fall=2
 meas tran t_bottom when v(xcore.sample)=half fall=2
 let order_ns = (t_bottom - t_top) * 1e9
 echo "order_ns = $&order_ns"
+* Gate oxide of the bootstrapped driver and the top-plate switches: gate to
+* source and gate to drain of every device that sees a boosted node, as a
+* ratio to VDDA.
+set gates = ( xcore.topg xcore.topg xcore.xdtopg.pass xcore.xdtopg.pass xcore.topg xcore.topg
++ vdda xcore.sampt xcore.sampt xcore.xdtopg.release
++ xcore.topg xcore.topg xcore.topg xcore.topg xcore.topg xcore.topg
++ xcore.topg xcore.topg xcore.topg xcore.topg xcore.topg xcore.topg )
+set others = ( vdda xcore.xdtopg.top xcore.xdtopg.top xcore.topg xcore.xdtopg.bottom vcm
++ xcore.xdtopg.cascode xcore.xdtopg.pass xcore.xdtopg.bottom xcore.xdtopg.bottom
++ xcore.xp1 xcore.xn1 xcore.xp2 xcore.xn2 xcore.xp3 xcore.xn3
++ xcore.xcnet1.yp xcore.xcnet1.yn xcore.xcnet2.yp xcore.xcnet2.yn xcore.xcnet3.yp xcore.xcnet3.yn )
+let stress = 0 * v(vdda)
+let pair = 1
+repeat 22
+  set gate = $gates[$&pair]
+  set other = $others[$&pair]
+  let across = abs(v($gate) - v($other))
+  let stress = stress + (across - stress) * (across gt stress)
+  let pair = pair + 1
+end
+meas tran oxide_peak max stress from=1n
+let oxide_ratio = oxide_peak / v(vdda)[0]
+echo "oxide_ratio = $&oxide_ratio"
+
 set wr_singlescale
 set wr_vecnames
 wrdata residue.txt all

@@ -2,7 +2,7 @@
 * cicar_cnet.spice         bridged capacitor network, both sides
 * ----------------------------------------------------------------------
 
-.subckt cicar_cnet VINP VINN VREFP VREFN VCM XP XN SAMPLE SAMPLEB SAMPT SAMPTB
+.subckt cicar_cnet VINP VINN VREFP VREFN VCM XP XN SAMPLE SAMPLEB TOPG
 + H_A1 HB_A1 L_A1 LB_A1 H_A2 HB_A2 L_A2 LB_A2 H_A3 HB_A3 L_A3 LB_A3
 + H_B1 HB_B1 L_B1 LB_B1 H_B2 HB_B2 L_B2 LB_B2 H_B3 HB_B3 L_B3 LB_B3
 + H_C1 HB_C1 L_C1 LB_C1 H_C2 HB_C2 L_C2 LB_C2 H_C3 HB_C3 L_C3 LB_C3
@@ -13,17 +13,17 @@
 * Unit 2.6 x 2.6 um: Cu = 15.1 fF at tt (18.1 ss, 12.5 ff). Weights 64, 16, 4, 1 LSB
 * for groups a, b (on X) and c, d (on Y); full scale 16 Cu, 256 LSB.
 *
-* Cp on Y, tt estimate 21.2 fF:
-*   top-plate switch and short, off, junctions and overlap     15.2 fF
+* Cp on Y at tt, 9.5 fF:
+*   top-plate NMOS, off, junction and overlap                  3.5 fF
 *   Y wire over 16 units with top-plate fringe                 6.0 fF
-* Bridge Cb = (16 Cu + Cp)/15 = 17.55 fF. It is drawn 4.199 x 1.868 um so that its
-* area and perimeter are both 1.160 times a unit's, which keeps Cb/Cu within 0.03
-* percent over the cap corners (1.1605, 1.1601 and 1.1605 at tt, ss and ff). Its
+* Bridge Cb = (16 Cu + Cp)/15 = 16.77 fF. It is drawn 3.785 x 1.98 um so that its
+* area and perimeter are both 1.109 times a unit's, which keeps Cb/Cu within 0.1
+* percent over the cap corners (1.1083, 1.1078 and 1.1086 at tt, ss and ff). Its
 * bottom plate is on X.
 *
 * X node at tt, before the preamp gate:
-*   15 Cu direct 226.9, bridge in series with Y 16.5, switches 15.2, wire 12.0 = 271 fF
-*   attenuation 242/271 = 0.89 (0.87 with a 6 fF preamp input)
+*   15 Cu direct 226.9, bridge in series with Y 15.7, switch 3.5, wire 12.0 = 258 fF
+*   attenuation 242/258 = 0.94 (0.92 with a 6 fF preamp input)
 *
 * One cicar_capsw holds both sides of a capacitor position. Its gate lines H, HB,
 * L and LB come from the cicar_capdrv of that position in the core.
@@ -120,16 +120,15 @@ xcmn1 YN  bpmn  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * ----------------------------------------------------------------------
 * Bridges and top-plate switches
 * ----------------------------------------------------------------------
-xbrp  YP  XP  sky130_fd_pr__cap_mim_m3_1 w=4.199 l=1.868
-xbrn  YN  XN  sky130_fd_pr__cap_mim_m3_1 w=4.199 l=1.868
-xtxp  XP  VCM SAMPT SAMPTB VDDA VSSA cicar_topsw
-xtyp  YP  VCM SAMPT SAMPTB VDDA VSSA cicar_topsw
-xtxn  XN  VCM SAMPT SAMPTB VDDA VSSA cicar_topsw
-xtyn  YN  VCM SAMPT SAMPTB VDDA VSSA cicar_topsw
-* The F0 input step is differential, and a short across each pair removes it
-* faster than the switches to VCM alone. One finger keeps both sides equal.
-xshx  XP  SAMPTB XN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ with the VCM switches, differential tau 0.3 ns at ss
-xshy  YP  SAMPTB YN VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xshx, Y residue reaches X through Cb
+* One switch per plate and no shorts across the pairs: at 0.35 kohm the
+* NMOS resets a plate with tau 0.1 ns at ss, and less gate area on each
+* plate means less charge injected when the switches open.
+xbrp  YP  XP  sky130_fd_pr__cap_mim_m3_1 w=3.785 l=1.98
+xbrn  YN  XN  sky130_fd_pr__cap_mim_m3_1 w=3.785 l=1.98
+xtxp  XP  VCM TOPG VSSA cicar_topsw
+xtyp  YP  VCM TOPG VSSA cicar_topsw
+xtxn  XN  VCM TOPG VSSA cicar_topsw
+xtyn  YN  VCM TOPG VSSA cicar_topsw
 
 * ----------------------------------------------------------------------
 * Wire estimates
@@ -219,7 +218,6 @@ cwl_m L_M VSSA 5f
 cwlb_m LB_M VSSA 5f
 cwsp  SAMPLE  VSSA 20f
 cwsn  SAMPLEB VSSA 20f
-cwtp  SAMPT   VSSA 6f
-cwtn  SAMPTB  VSSA 6f
+cwtg  TOPG    VSSA 6f
 
 .ends cicar_cnet

@@ -22,16 +22,14 @@ XDARMK  ARM_CAL_I ARM_CAL VDDA VSSA cicar_buf wn=1 wp=2
 * ----------------------------------------------------------------------
 * Sampling drivers
 * ----------------------------------------------------------------------
-* The top plates open first at the sampling instant. SAMPTB turns the main
-* PMOS of every top-plate switch off three stages after SAMPLE_I. The
-* bottom-plate SAMPLE falls after nine more small stages, once SAMPTB is
-* well past the PMOS threshold. At F0 the delay only costs top-plate reset
-* time, so XDS10 lets SAMPLE rise two stages after SAMPLE_I. PD holds the
-* top plates on VCM while powered down.
+* The top plates open first at the sampling instant. TOPG falls below VCM
+* about 0.3 ns after SAMPLE_I at ss, and the bottom-plate SAMPLE falls after
+* nine more small stages. At F0 the delay only costs top-plate reset time, so
+* XDS10 lets SAMPLE rise two stages after SAMPLE_I. PD holds the top plates
+* on VCM while powered down.
 XDTNOR  SAMPLE_I PD VSSA VSSA VDDA VDDA SAMPTN sky130_fd_sc_hd__nor2_4
-XDTOP1  SAMPTN  SAMPT1  VDDA VSSA cicar_inv wn=12 wp=30
-XDTOPB  SAMPT1  SAMPTB  VDDA VSSA cicar_inv wn=48 wp=120
-XDTOP   SAMPTB  SAMPT   VDDA VSSA cicar_inv wn=2  wp=4
+XDTOP   SAMPTN  SAMPT   VDDA VSSA cicar_inv wn=4 wp=8
+XDTOPG  SAMPT   TOPG    VCM  VDDA VSSA cicar_topdrv
 XDS1    SAMPLE_I SMP1   VDDA VSSA cicar_inv wn=1  wp=2
 XDS2    SMP1    SMP2    VDDA VSSA cicar_inv wn=1  wp=2
 XDS3    SMP2    SMP3    VDDA VSSA cicar_inv wn=1  wp=2
@@ -123,21 +121,21 @@ XDRV_M SAMPLE L_M LB_M VDDA VSSA cicar_capdrv_dummy drive=1
 * Capacitor networks
 * ----------------------------------------------------------------------
 * C-net j takes the P lines of positions k <= j.
-XCNET1 VINP VINN VREFP VREFN VCM XP1 XN1 SAMPLE SAMPLEB SAMPT SAMPTB
+XCNET1 VINP VINN VREFP VREFN VCM XP1 XN1 SAMPLE SAMPLEB TOPG
 + H_A1P HB_A1P L_A1P LB_A1P H_A2N HB_A2N L_A2N LB_A2N H_A3N HB_A3N L_A3N LB_A3N
 + H_B1P HB_B1P L_B1P LB_B1P H_B2N HB_B2N L_B2N LB_B2N H_B3N HB_B3N L_B3N LB_B3N
 + H_C1P HB_C1P L_C1P LB_C1P H_C2N HB_C2N L_C2N LB_C2N H_C3N HB_C3N L_C3N LB_C3N
 + H_D1P HB_D1P L_D1P LB_D1P H_D2N HB_D2N L_D2N LB_D2N H_D3N HB_D3N L_D3N LB_D3N
 + VSSA VDDA L_M LB_M
 + VDDA VSSA cicar_cnet
-XCNET2 VINP VINN VREFP VREFN VCM XP2 XN2 SAMPLE SAMPLEB SAMPT SAMPTB
+XCNET2 VINP VINN VREFP VREFN VCM XP2 XN2 SAMPLE SAMPLEB TOPG
 + H_A1P HB_A1P L_A1P LB_A1P H_A2P HB_A2P L_A2P LB_A2P H_A3N HB_A3N L_A3N LB_A3N
 + H_B1P HB_B1P L_B1P LB_B1P H_B2P HB_B2P L_B2P LB_B2P H_B3N HB_B3N L_B3N LB_B3N
 + H_C1P HB_C1P L_C1P LB_C1P H_C2P HB_C2P L_C2P LB_C2P H_C3N HB_C3N L_C3N LB_C3N
 + H_D1P HB_D1P L_D1P LB_D1P H_D2P HB_D2P L_D2P LB_D2P H_D3N HB_D3N L_D3N LB_D3N
 + VSSA VDDA L_M LB_M
 + VDDA VSSA cicar_cnet
-XCNET3 VINP VINN VREFP VREFN VCM XP3 XN3 SAMPLE SAMPLEB SAMPT SAMPTB
+XCNET3 VINP VINN VREFP VREFN VCM XP3 XN3 SAMPLE SAMPLEB TOPG
 + H_A1P HB_A1P L_A1P LB_A1P H_A2P HB_A2P L_A2P LB_A2P H_A3P HB_A3P L_A3P LB_A3P
 + H_B1P HB_B1P L_B1P LB_B1P H_B2P HB_B2P L_B2P LB_B2P H_B3P HB_B3P L_B3P LB_B3P
 + H_C1P HB_C1P L_C1P LB_C1P H_C2P HB_C2P L_C2P LB_C2P H_C3P HB_C3P L_C3P LB_C3P
@@ -148,12 +146,11 @@ XCNET3 VINP VINN VREFP VREFN VCM XP3 XN3 SAMPLE SAMPLEB SAMPT SAMPTB
 * ----------------------------------------------------------------------
 * Wire estimates
 * ----------------------------------------------------------------------
-* SAMPLE and SAMPLEB run past 39 switch cells and 21 drivers, SAMPT past 12
-* top-plate switches and SAMPTB past 18. Driver lines cross the C-nets they serve.
+* SAMPLE and SAMPLEB run past 39 switch cells and 21 drivers, TOPG past 12
+* top-plate switches. Driver lines cross the C-nets they serve.
 CWSMP  SAMPLE  VSSA 150f
 CWSMPB SAMPLEB VSSA 150f
-CWTOP  SAMPT   VSSA 60f
-CWTOPB SAMPTB  VSSA 60f
+CWTOPG TOPG    VSSA 60f
 CWLAT  LATCH   VSSA 40f
 CWH_A1P H_A1P VSSA 30f
 CWHB_A1P HB_A1P VSSA 30f

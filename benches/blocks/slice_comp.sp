@@ -55,9 +55,9 @@ CWCN con 0 6f
 VDDL vdd 0 {vdd}
 
 * ---- slice, both signs ------------------------------------------------
-XC clk 0 0 0 0 cclk vdd vdd slatch armcal arma pchg pdmp clrc clr rsti sampt samptb vddd 0 slice_controls
-XFP slatch armcal arma pchg pdmp clrc clr rsti sampt samptb vcm vcm vbn vrefp vrefn vcm q1p q0p vdda vddd 0 slice_fixture vos=2.7m
-XFN slatch armcal arma pchg pdmp clrc clr rsti sampt samptb vcm vcm vbn vrefp vrefn vcm q1n q0n vdda vddd 0 slice_fixture vos=-2.7m
+XC clk 0 0 0 0 cclk vdd vdd slatch armcal arma pchg pdmp clrc clr rsti sampt vddd 0 slice_controls
+XFP slatch armcal arma pchg pdmp clrc clr rsti sampt vcm vcm vbn vrefp vrefn vcm q1p q0p vdda vddd 0 slice_fixture vos=2.7m
+XFN slatch armcal arma pchg pdmp clrc clr rsti sampt vcm vcm vbn vrefp vrefn vcm q1n q0n vdda vddd 0 slice_fixture vos=-2.7m
 
 * Gear integration: with trapezoidal steps of a nanosecond the comparator
 * resolves sub-millivolt inputs wrongly at ss.

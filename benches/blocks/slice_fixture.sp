@@ -5,9 +5,11 @@
 * ---- control gates ----------------------------------------------------
 * Kit gates on VDDD form the slice controls from free-running phases and
 * the segment selects, which change only while CLK is low. One set drives
-* every slice of a testbench, as the core's drivers do.
+* every slice of a testbench, as the core's drivers do. The top plates open
+* during every clear, as they do between F1 and F0 in the converter, because
+* the bootstrapped switch gate is only boosted after an open phase.
 .subckt slice_controls CLK SELCAL SELA PCHGCLK PDMPCLK CLRCLK RSTP SAMPTP
-+ LATCH ARMCAL ARMA PCHG PDMP CLRC CLR RSTI SAMPT SAMPTB VDDD VSS
++ LATCH ARMCAL ARMA PCHG PDMP CLRC CLR RSTI SAMPT VDDD VSS
 XGL  CLK VSS VSS VDDD VDDD LATCHG               sky130_fd_sc_hd__clkbuf_4
 XGAC CLK SELCAL VSS VSS VDDD VDDD ARMCALG       sky130_fd_sc_hd__and2_1
 XGAA CLK SELA VSS VSS VDDD VDDD ARMAG           sky130_fd_sc_hd__and2_1
@@ -16,8 +18,7 @@ XGPD PDMPCLK SELCAL VSS VSS VDDD VDDD PDMPG     sky130_fd_sc_hd__and2_1
 XGCC CLRCLK SELCAL VSS VSS VDDD VDDD CLRCG      sky130_fd_sc_hd__or2b_1
 XGCL CLRCLK SELA VSS VSS VDDD VDDD CLRG         sky130_fd_sc_hd__or2b_1
 XGRS RSTP VSS VSS VDDD VDDD RSTI                sky130_fd_sc_hd__buf_1
-XGST SAMPTP VSS VSS VDDD VDDD SAMPT             sky130_fd_sc_hd__buf_2
-XGSB SAMPT VSS VSS VDDD VDDD SAMPTB             sky130_fd_sc_hd__inv_2
+XGST CLRCLK SAMPTP VSS VSS VDDD VDDD SAMPT      sky130_fd_sc_hd__and2b_1
 
 * drivers as in the converter
 XDL  LATCHG  LATCH  VDDD VSS cicar_buf wn=4 wp=8
@@ -30,10 +31,11 @@ XBCL CLRG  VSS VSS VDDD VDDD CLR                sky130_fd_sc_hd__buf_8
 
 * ---- slice with its sources and loads ----------------------------------
 * Each top-plate node carries the C-net's X capacitance, driven from a
-* 50 ohm bottom-plate source, and the C-net's top-plate switch to VCM. VOS
+* 50 ohm bottom-plate source, and the C-net's top-plate switch to VCM with
+* its bootstrapped gate driver. VOS
 * sits in series with INP. Every step-latch output drives its latch buffer
 * through 50 fF of wire.
-.subckt slice_fixture LATCH ARMCAL ARMA PCHG PDMP CLRC CLR RSTI SAMPT SAMPTB BPP BPN
+.subckt slice_fixture LATCH ARMCAL ARMA PCHG PDMP CLRC CLR RSTI SAMPT BPP BPN
 + VBN VREFP VREFN VCM Q1A Q0A VDDA VDDD VSS vos=0
 XS INPS XN VBN LATCH ARMA VSS VSS VSS ARMCAL CLR CLRC PCHG PDMP RSTI VREFP VREFN VCM
 + D1A D0A D1B D0B D1C D0C D1D D0D VDDA VSS cicar_slice
@@ -43,8 +45,11 @@ RBP BPP BPPI 50
 RBN BPN BPNI 50
 XCXP XP BPPI  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN XN BPNI  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XTSP XP VCM SAMPT SAMPTB VDDA VSS cicar_topsw
-XTSN XN VCM SAMPT SAMPTB VDDA VSS cicar_topsw
+XTSP XP VCM TOPG VSS cicar_topsw
+XTSN XN VCM TOPG VSS cicar_topsw
+XTD  SAMPT TOPG VCM VDDA VSS cicar_topdrv
+* the other ten switches of the core and the route
+CTG  TOPG VSS 120f
 VOFF INPS XP DC {vos}
 
 * latch buffers

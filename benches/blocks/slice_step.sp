@@ -41,8 +41,8 @@ VCLR cclk 0 PULSE(0 {vdd} {t0+4.2n} 100p 100p 3.3n {tper})
 VRST rstp 0 PWL(0 {vdd} {t0+2*tper+2n} {vdd} {t0+2*tper+2.1n} 0)
 VHI  hi 0 {vdd}
 VSCA selcal 0 PWL(0 0 {t0-3n} 0 {t0-2.9n} {vdd})
-XC clk selcal 0 pclk dclk cclk rstp hi latch armcal arma pchg pdmp clrc clr rsti sampt samptb vddd 0 slice_controls
-XF latch armcal arma pchg pdmp clrc clr rsti sampt samptb vcm vcm vbn vrefp vrefn vcm q1a q0a
+XC clk selcal 0 pclk dclk cclk rstp hi latch armcal arma pchg pdmp clrc clr rsti sampt vddd 0 slice_controls
+XF latch armcal arma pchg pdmp clrc clr rsti sampt vcm vcm vbn vrefp vrefn vcm q1a q0a
 + vdda vddd 0 slice_fixture vos=10m
 
 * ---- aux gain ---------------------------------------------------------

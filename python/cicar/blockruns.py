@@ -212,8 +212,8 @@ def slice_deck(title, include_lines, data_file, save, span=RAMP_SPAN):
         "",
         "* control gates and the slice",
         "XC clk selcal sela pclk dclk cclk rstp samp latch armcal arma pchg pdmp clrc clr"
-        " rsti sampt samptb vddd 0 slice_controls",
-        f"X{SLICE} latch armcal arma pchg pdmp clrc clr rsti sampt samptb bpp{SLICE} bpn{SLICE}"
+        " rsti sampt vddd 0 slice_controls",
+        f"X{SLICE} latch armcal arma pchg pdmp clrc clr rsti sampt bpp{SLICE} bpn{SLICE}"
         f" vbn vrefp vrefn vcm q1{SLICE} q0{SLICE} vdda vddd 0 slice_fixture vos=0",
         "",
         "* Gear integration: with trapezoidal steps of a nanosecond the comparator",

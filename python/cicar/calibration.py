@@ -50,13 +50,13 @@ COARSE_FIRES = 21         # fires of one coarse ramp, 1 mV apart
 COARSE_SPAN = 10e-3       # coarse window, each side of zero
 FINE_FIRES = 21           # fires of one fine ramp, 0.25 mV apart
 FINE_SPAN = 2.5e-3        # fine window, each side of zero
-COUPLING = 0.85           # top-plate share of a bottom-plate step
+COUPLING = 0.85           # top-plate share of a bottom-plate step: 0.85, 0.87, 0.83 at tt, ss, ff
 STROBE = CHARGE_START     # cal decision read as the packet charge starts
 INPUT_LEAD = 0.2e-9       # input read this long before its fire
 
 SLICE_LEAVES = ["cicar_preamp", "cicar_comp", "cicar_latch", "cicar_calint"]
-FIXTURE_LEAVES = ["cicar_topsw", "cicar_buf"]
-KIT_CELLS = ["clkbuf_4", "and2_1", "or2b_1", "buf_1", "buf_2", "buf_8", "inv_2"]
+FIXTURE_LEAVES = ["cicar_topsw", "cicar_topdrv", "cicar_inv", "cicar_buf"]
+KIT_CELLS = ["clkbuf_4", "and2_1", "and2b_1", "or2b_1", "buf_1", "buf_8"]
 
 
 def fire_time(index):
@@ -176,11 +176,11 @@ def deck(title, include_lines, slices, fires, ramps, save, data_file, stop):
         "",
         "* shared control gates and the slices",
         "XC clk selcal sela pclk dclk cclk rstp samp latch armcal arma pchg pdmp clrc clr"
-        " rsti sampt samptb vddd 0 slice_controls",
+        " rsti sampt vddd 0 slice_controls",
     ]
     for name, offset in slices:
         lines += [
-            f"X{name} latch armcal arma pchg pdmp clrc clr rsti sampt samptb bpp{name} bpn{name} vbn"
+            f"X{name} latch armcal arma pchg pdmp clrc clr rsti sampt bpp{name} bpn{name} vbn"
             f" vrefp vrefn vcm q1{name} q0{name} vdda vddd 0 slice_fixture vos={offset:.6g}",
         ]
     lines += [

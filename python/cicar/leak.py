@@ -33,7 +33,7 @@ BLOCKS = {
 
 LEAVES = [
     "cicar_bias", "cicar_preamp", "cicar_comp", "cicar_latch", "cicar_calint",
-    "cicar_capsw", "cicar_capdrv", "cicar_capdrv_direct", "cicar_capdrv_dummy", "cicar_topsw",
+    "cicar_capsw", "cicar_capdrv", "cicar_capdrv_direct", "cicar_capdrv_dummy", "cicar_topsw", "cicar_topdrv",
     "cicar_buf", "cicar_inv", "cicar_done",
 ]
 PARENTS = ["cicar_slice", "cicar_cnet", "cicar_core"]

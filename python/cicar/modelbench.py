@@ -66,7 +66,7 @@ def network_deck(include_lines, high_groups):
         ports.append(f"{level} {other} {other} {level}")
     ports.append("lo vdda vdda lo")          # dummy low
     lines += [
-        "XNET vinp vinn vrefp vrefn vcm xp xn lo vdda lo vdda",
+        "XNET vinp vinn vrefp vrefn vcm xp xn lo vdda lo",
         "+ " + " ".join(ports),
         "+ vdda 0 cicar_cnet",
         ".control",
