@@ -41,6 +41,16 @@ VINN vinn_s 0 pwl( 0 {vcm-(-0.778125)/2} 184.5n {vcm-(-0.778125)/2}
 RINP vinp_s vinp 50
 RINN vinn_s vinn 50
 
+* ----------------------------------------------------------------------
+* Saved nodes
+* ----------------------------------------------------------------------
+* Supply and the twelve top plates, for the plate range figures.
+.save v(vdda)
+.save v(xdut.xcore.xp1) v(xdut.xcore.xn1) v(xdut.xcore.xp2) v(xdut.xcore.xn2)
+.save v(xdut.xcore.xp3) v(xdut.xcore.xn3)
+.save v(xdut.xcore.xcnet1.yp) v(xdut.xcore.xcnet1.yn) v(xdut.xcore.xcnet2.yp)
+.save v(xdut.xcore.xcnet2.yn) v(xdut.xcore.xcnet3.yp) v(xdut.xcore.xcnet3.yn)
+
 .control
 set num_threads=1
 tran 0.1n 0.84u 0 0.5n

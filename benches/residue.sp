@@ -102,6 +102,8 @@ XCORE vinp vinn vrefp vrefn vcm latch_i arma_i armb_i armc_i armd_i s_low sample
 
 .save v(vdda) v(xcore.latch) v(xcore.sample) v(xcore.samptb)
 .save v(xcore.xp1) v(xcore.xn1) v(xcore.xp2) v(xcore.xn2) v(xcore.xp3) v(xcore.xn3)
+.save v(xcore.xcnet1.yp) v(xcore.xcnet1.yn) v(xcore.xcnet2.yp) v(xcore.xcnet2.yn)
+.save v(xcore.xcnet3.yp) v(xcore.xcnet3.yn)
 .save v(q_a1) v(q_a2) v(q_a3) v(q_b1) v(q_b2) v(q_b3)
 .save v(q_c1) v(q_c2) v(q_c3) v(q_d1) v(q_d2) v(q_d3)
 

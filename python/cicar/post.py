@@ -24,6 +24,15 @@ FRAME = 40e-9
 READ_DELAY = 52e-9
 LATCH_LAG = 1.5e-9
 
+PLATES = ("xp1", "xn1", "xp2", "xn2", "xp3", "xn3",
+          "xcnet1.yp", "xcnet1.yn", "xcnet2.yp", "xcnet2.yn", "xcnet3.yp", "xcnet3.yn")
+PLATE_PREFIXES = ("xcore.", "xdut.xcore.")
+
+LEVELS = {
+    "dc_levels":   [3, 20, 47, 63, 64, 79, 100, 127, 128, 143, 170, 191, 192, 207, 234, 252],
+    "dc_extremes": [0, 255, 1, 254, 2, 252, 3, 234, 63, 192, 64, 191],
+}
+
 
 def ideal_code(vdiff):
     """Code of an ideal converter for a differential input in volts."""
@@ -97,6 +106,52 @@ def overlaps(data, threshold):
                for d1, d0 in latch_pairs())
 
 
+def plate_prefix(data):
+    """Hierarchy prefix of the core whose twelve top plates are all saved."""
+    complete = [prefix for prefix in PLATE_PREFIXES
+                if all(f"v({prefix}{plate})" in data for plate in PLATES)]
+    if len(complete) == 1:
+        return complete[0]
+    if complete:
+        raise WaveformError(f"top plates saved under both {' and '.join(complete)}")
+    missing = {prefix: [plate for plate in PLATES if f"v({prefix}{plate})" not in data]
+               for prefix in PLATE_PREFIXES}
+    nearest = min(PLATE_PREFIXES, key=lambda prefix: len(missing[prefix]))
+    names = ", ".join(f"v({nearest}{plate})" for plate in missing[nearest])
+    raise WaveformError(f"top-plate columns missing: {names}")
+
+
+def plate_ranges(data):
+    """Lowest and highest voltage of every top plate, and the least room below VDDA.
+
+    The headroom is taken sample by sample against the saved supply, so a
+    supply that moves during the record is accounted for.
+    """
+    prefix = plate_prefix(data)
+    supply = column(data, "v(vdda)")
+    ranges = {}
+    headroom = np.inf
+    for plate in PLATES:
+        voltage = column(data, f"v({prefix}{plate})")
+        if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(supply))):
+            raise WaveformError(f"v({prefix}{plate}) or v(vdda) holds a value that is not a number")
+        ranges[plate] = (float(voltage.min()), float(voltage.max()))
+        headroom = min(headroom, float(np.min(supply - voltage)))
+    return ranges, headroom
+
+
+def print_plates(data):
+    ranges, headroom = plate_ranges(data)
+    for plate, (low, high) in ranges.items():
+        print(f"plate {plate}: {low:.4f} V to {high:.4f} V")
+    print(f"plate_low_v = {min(low for low, _ in ranges.values()):.4f}")
+    print(f"plate_headroom_v = {headroom:.4f}")
+
+
+def run_plates(data, args):
+    print_plates(data)
+
+
 def run_sine(data, args):
     instants, _, codes = conversions(data, args.threshold, args.after)
     if codes.size < args.samples:
@@ -126,6 +181,7 @@ def run_dc_levels(data, args):
         model_agreement(vdiff, codes, args.levels, picked)
     print(f"latch_strays = {latch_strays(data, args.threshold)}")
     print(f"overlaps = {overlaps(data, args.threshold)}")
+    print_plates(data)
 
 
 def model_agreement(vdiff, codes, levels, picked):
@@ -182,25 +238,32 @@ def run_burst(data, args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["sine", "dc_levels", "burst"])
+    parser.add_argument("bench", choices=["sine", "dc_levels", "dc_extremes", "burst", "plates"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--file")
+    parser.add_argument("--file", help="waveform file, relative to the folder")
     parser.add_argument("--threshold", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2)
     parser.add_argument("--after", type=float, default=0.0)
     parser.add_argument("--samples", type=int, default=64)
     parser.add_argument("--cycles", type=int, default=7)
-    parser.add_argument("--levels", type=int, nargs="+",
-                        default=[3, 20, 47, 63, 64, 79, 100, 127, 128, 143, 170, 191, 192, 207, 234, 252])
+    parser.add_argument("--levels", type=int, nargs="+", help="code centres in the order applied")
     parser.add_argument("--model", action="store_true", help="compare the model's codes (dc_levels)")
     parser.add_argument("--enable", type=float, default=0.0, help="enable edge of the wake, s")
     parser.add_argument("--code", type=int, default=127)
     parser.add_argument("--settled", type=int, default=4)
     args = parser.parse_args(argv)
+    if args.bench == "plates" and not args.file:
+        parser.error("plates needs --file")
+    if args.levels is None:
+        args.levels = LEVELS.get(args.bench, LEVELS["dc_levels"])
 
-    path = args.file or os.path.join(args.folder, f"{args.bench}.txt")
+    # Take a bare file name from the run folder, because signoff starts the
+    # post in the project root.
+    path = os.path.join(args.folder, args.file or f"{args.bench}.txt")
+    runs = {"sine": run_sine, "dc_levels": run_dc_levels, "dc_extremes": run_dc_levels,
+            "burst": run_burst, "plates": run_plates}
     try:
         data = read(path)
-        {"sine": run_sine, "dc_levels": run_dc_levels, "burst": run_burst}[args.bench](data, args)
+        runs[args.bench](data, args)
     except (WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

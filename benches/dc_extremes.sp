@@ -1,0 +1,69 @@
+CICAR twelve DC levels stepping by nearly full scale
+* ----------------------------------------------------------------------
+* dc_extremes.sp   extreme codes, alternating ends a frame
+* ----------------------------------------------------------------------
+.include $ROOT/cells/cicar_cnet.spice
+.include $ROOT/cells/cicar_slice.spice
+.include $ROOT/cells/cicar_core.spice
+.include $ROOT/cells/cicar.spice
+.include $ROOT/benches/harness.spice
+
+* ----------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------
+.param tclk_start=2n trst=10n ten=20n toff=10u tcal=1n
+* Level i is sampled at 174.5 ns + i x 40 ns and applied 30 ns before, as in
+* dc_levels. The codes alternate between the ends of the range, and each
+* frame samples an input nearly full scale away from the one before.
+* Codes
+* 0 255 1 254 2 252 3 234 63 192 64 191
+VINP vinp_s 0 pwl( 0 {vcm+(-0.796875)/2} 184.5n {vcm+(-0.796875)/2}
++ 185.5n {vcm+(+0.796875)/2} 224.5n {vcm+(+0.796875)/2}
++ 225.5n {vcm+(-0.790625)/2} 264.5n {vcm+(-0.790625)/2}
++ 265.5n {vcm+(+0.790625)/2} 304.5n {vcm+(+0.790625)/2}
++ 305.5n {vcm+(-0.784375)/2} 344.5n {vcm+(-0.784375)/2}
++ 345.5n {vcm+(+0.778125)/2} 384.5n {vcm+(+0.778125)/2}
++ 385.5n {vcm+(-0.778125)/2} 424.5n {vcm+(-0.778125)/2}
++ 425.5n {vcm+(+0.665625)/2} 464.5n {vcm+(+0.665625)/2}
++ 465.5n {vcm+(-0.403125)/2} 504.5n {vcm+(-0.403125)/2}
++ 505.5n {vcm+(+0.403125)/2} 544.5n {vcm+(+0.403125)/2}
++ 545.5n {vcm+(-0.396875)/2} 584.5n {vcm+(-0.396875)/2}
++ 585.5n {vcm+(+0.396875)/2})
+VINN vinn_s 0 pwl( 0 {vcm-(-0.796875)/2} 184.5n {vcm-(-0.796875)/2}
++ 185.5n {vcm-(+0.796875)/2} 224.5n {vcm-(+0.796875)/2}
++ 225.5n {vcm-(-0.790625)/2} 264.5n {vcm-(-0.790625)/2}
++ 265.5n {vcm-(+0.790625)/2} 304.5n {vcm-(+0.790625)/2}
++ 305.5n {vcm-(-0.784375)/2} 344.5n {vcm-(-0.784375)/2}
++ 345.5n {vcm-(+0.778125)/2} 384.5n {vcm-(+0.778125)/2}
++ 385.5n {vcm-(-0.778125)/2} 424.5n {vcm-(-0.778125)/2}
++ 425.5n {vcm-(+0.665625)/2} 464.5n {vcm-(+0.665625)/2}
++ 465.5n {vcm-(-0.403125)/2} 504.5n {vcm-(-0.403125)/2}
++ 505.5n {vcm-(+0.403125)/2} 544.5n {vcm-(+0.403125)/2}
++ 545.5n {vcm-(-0.396875)/2} 584.5n {vcm-(-0.396875)/2}
++ 585.5n {vcm-(+0.396875)/2})
+RINP vinp_s vinp 50
+RINN vinn_s vinn 50
+
+* ----------------------------------------------------------------------
+* Saved nodes
+* ----------------------------------------------------------------------
+* Supply and the twelve top plates, for the plate range figures.
+.save v(vdda)
+.save v(xdut.xcore.xp1) v(xdut.xcore.xn1) v(xdut.xcore.xp2) v(xdut.xcore.xn2)
+.save v(xdut.xcore.xp3) v(xdut.xcore.xn3)
+.save v(xdut.xcore.xcnet1.yp) v(xdut.xcore.xcnet1.yn) v(xdut.xcore.xcnet2.yp)
+.save v(xdut.xcore.xcnet2.yn) v(xdut.xcore.xcnet3.yp) v(xdut.xcore.xcnet3.yn)
+
+* ----------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------
+* The last level is read at 666.5 ns.
+.control
+set num_threads=1
+tran 0.1n 0.68u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata dc_extremes.txt all
+rusage all
+.endc
+.end
