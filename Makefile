@@ -43,17 +43,21 @@ flow:
 pytest:
 	$(PYTHON) -m pytest -q
 
-# The slice configuration is short, so it runs beside the converter's and
-# its log is printed once both have ended.
+# The slice and crossing configurations are short, so they run beside the
+# converter's and their logs are printed once all three have ended.
 signoff: build
 	@mkdir -p build
 	@$(SIGNOFF) run signoff/cicar_slice.toml > build/signoff_slice.log 2>&1 & slice=$$!; \
+	$(SIGNOFF) run signoff/cicar_cross.toml > build/signoff_cross.log 2>&1 & cross=$$!; \
 	echo "== signoff run signoff/cicar.toml"; \
 	$(SIGNOFF) run signoff/cicar.toml; status=$$?; \
 	wait $$slice; slice_status=$$?; \
+	wait $$cross; cross_status=$$?; \
 	echo "== signoff run signoff/cicar_slice.toml"; \
 	cat build/signoff_slice.log; \
-	test $$status -eq 0 && test $$slice_status -eq 0
+	echo "== signoff run signoff/cicar_cross.toml"; \
+	cat build/signoff_cross.log; \
+	test $$status -eq 0 && test $$slice_status -eq 0 && test $$cross_status -eq 0
 
 pending:
 	@echo "== signoff/pending"

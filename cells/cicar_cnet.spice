@@ -13,7 +13,7 @@
 * Unit 2.6 x 2.6 um: Cu = 15.1 fF at tt (18.1 ss, 12.5 ff). Weights 64, 16, 4, 1 LSB
 * for groups a, b (on X) and c, d (on Y); full scale 16 Cu, 256 LSB.
 *
-* Cp on Y at tt, 9.5 fF:
+* Cp on Y at tt, 9.5 fF (AC run):
 *   top-plate NMOS, off, junction and overlap                  3.5 fF
 *   Y wire over 16 units with top-plate fringe                 6.0 fF
 * Bridge Cb = (16 Cu + Cp)/15 = 16.77 fF. It is drawn 3.785 x 1.98 um so that its
@@ -120,8 +120,8 @@ xcmn1 YN  bpmn  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * ----------------------------------------------------------------------
 * Bridges and top-plate switches
 * ----------------------------------------------------------------------
-* One switch per plate and no shorts across the pairs: at 0.35 kohm the
-* NMOS resets a plate with tau 0.1 ns at ss, and less gate area on each
+* One switch per plate and no shorts across the pairs: at 0.31 kohm the
+* NMOS resets a plate with tau 0.08 ns at ss, and less gate area on each
 * plate means less charge injected when the switches open.
 xbrp  YP  XP  sky130_fd_pr__cap_mim_m3_1 w=3.785 l=1.98
 xbrn  YN  XN  sky130_fd_pr__cap_mim_m3_1 w=3.785 l=1.98

@@ -7,9 +7,11 @@
 * While ON is low the boost capacitor is charged to VDDA between top and
 * bottom. When ON rises, TOPG is taken from the top plate and the bottom
 * plate from 0 to VCM, so TOPG reaches about 0.85 (VDDA + VCM): 2.27 V at
-* ss and 2.50 V at ff, with 12 switches and 60 fF of route on TOPG. No
-* oxide sees more than VDDA, because the bottom plate only moves once TOPG
-* has turned xmc on, and the pull-down of TOPG is cascoded.
+* ss and 2.51 V at ff, with 12 switches and 60 fF of route on TOPG. No
+* oxide sees more than VDDA beyond edge overshoot, because the bottom plate
+* only moves once TOPG has turned xmc on, and the pull-down of TOPG is
+* cascoded. While ON is held high, as in power-down, the boost decays and
+* TOPG settles near VDDA.
 
 * ----------------------------------------------------------------------
 * Phases
@@ -30,7 +32,7 @@ xpa2   release slow   VDDA   VDDA  sky130_fd_pr__pfet_01v8_hvt w=4  l=0.15 ad=1.
 * ----------------------------------------------------------------------
 * Boost capacitor
 * ----------------------------------------------------------------------
-xcb    top    bottom sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.08 pF, 0.86 of its charge reaches TOPG
+xcb    top    bottom sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1.08 pF, about seven times the load on TOPG
 
 xmt    top    TOPG   VDDA   top   sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ recharges the top plate in a few ns; own well on the top plate
 xmb    bottom release VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ holds the bottom plate within 50 mV of ground while TOPG charges
@@ -49,6 +51,6 @@ xmzn   pass   ON     bottom VSSA  sky130_fd_pr__nfet_01v8     w=2  l=0.15 ad=0.5
 * Pull-down
 * ----------------------------------------------------------------------
 xmpc   TOPG   VDDA   cascode VSSA sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ cascode, holds the lower drain under VDDA while TOPG is boosted
-xmpd   cascode off   VSSA   VSSA  sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ TOPG below VCM 0.25 ns after ON falls at ss
+xmpd   cascode off   VSSA   VSSA  sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ TOPG below VCM about 0.3 ns after ON falls at ss
 
 .ends cicar_topdrv

@@ -215,6 +215,86 @@ only after SAMPLE has passed the driver's NOR and two inverters, so for about
 reference current only and has no effect on the sampled charge, which is
 taken at the end of the track. It is not fixed.
 
+2.4 Top plates leaked at low supply and high temperature
+--------------------------------------------------------
+
+At fs and at ff, each at 1.62 V and 85 C, the residue bench converted the
+top code centre of its set-up frame as 252, with all three group-d latches
+deciding low. During groups a and b the LSB node Y swings by about 0.71 V
+either way, and the opening LVT PMOS switches lifted its common mode, so YN
+reached 1.69 to 1.70 V, 70 to 80 mV above VDDA. Every LVT PMOS on a top plate
+then conducted through its drain junction and its channel: about 3.5 uA for
+the 40/0.35 switch to VCM and 1.4 uA for the 10/0.35 shorts at ff and 85 C,
+and about three times more at fs. A standard-Vt PMOS of the same size leaks
+under 1 pA but is 6.4 Mohm at ss and -40 C, which would undo the reset of
+note 1.4. Parking the unreached Y units at mid-level would halve the Y swing,
+but it moves every group-a and group-b threshold by about 7.5 LSB.
+
+Each plate now has one standard-Vt NMOS of 4/0.15 to VCM, and the shorts are
+gone. The gate line TOPG is bootstrapped by cicar_topdrv: a 1.08 pF MIM
+capacitor is charged to VDDA while the switches are off, and its bottom plate
+is then taken from 0 to VCM, so TOPG reaches about 0.85 (VDDA + VCM). A block
+run with the core's 12 switches and 60 fF of route gave 2.27 V on TOPG at ss
+and 2.50 V at ff, and 0.31 kohm for one switch at ss and -40 C. With its gate
+at 0 the switch leaks 0.12 nA at ff and 85 C with its plate at 0 V, and an
+NMOS plate has no junction to VDDA, so only a plate below ground could
+conduct. The Y parasitic fell from 23.1 to 9.5 fF at tt (AC runs of the
+C-net), so the bridge was re-derived as 3.785 x 1.98 um (Cb/Cu 1.109).
+
+The crossing configuration signoff/cicar_cross.toml now runs the residue
+bench and a bench of twelve extreme codes at both crossings. In
+`signoff sim` runs of 2026-12-21 (extracted slices), the residue bench
+converted its set-up frames at fs and ff with 1.62 V and 85 C, with a
+residue of 0.0118 LSB at fs, and the plates stayed between 0.106 and 1.711 V
+at ss and between 0.134 and 1.680 V at fs with 1.62 V and 85 C.
+
+2.5 Bottom plate of the boost capacitor below ground
+----------------------------------------------------
+
+The first topology precharged the top of the boost capacitor to VCM and
+drove its bottom plate from 0 to VDDA, with the pass device's gate at VCM.
+The pass device then had only the top plate's rise above VCM as drive, so
+TOPG lagged the top plate by 1.8 V at ss when the bottom plate rose and led
+it by 1 V when it fell. The first would overstress the recharge PMOS and the
+second forward-biased the well that the pass device shares with the top
+plate (block runs with the 12 switch loads). The driver now precharges the
+top plate to VDDA and takes the bottom plate to VCM through xmc, whose gate
+is TOPG, so the bottom plate cannot move before TOPG is up.
+
+That version first let the bottom plate go as ON rose. Before TOPG had
+turned xmc on, the charge TOPG took from the top plate pulled the floating
+bottom plate to -0.55 V at ff, forward-biasing the junctions of xmb, xmc and
+xmzn. xmb is now released two gate delays after ON rises and is 24 um wide,
+which holds the bottom plate within 50 mV of ground. The residue bench now
+prints the highest gate-to-source or gate-to-drain voltage of the driver and
+the switches as a ratio to VDDA: 1.065 at ss, 1.038 at ff and 1.043 at fs
+with 1.62 V and 85 C (`signoff sim` runs of 2026-12-21). The remainder over
+1 is edge overshoot on the logic nodes of the driver.
+
+2.6 Bootstrapped gate not boosted in the slice testbenches
+----------------------------------------------------------
+
+The slice fixture kept its top plates shorted for the whole calibration
+phase, so the bootstrapped gate never had an off phase and sat at VDDA,
+where the standard-Vt switch is almost off at ss. calreach at ss then read
+1.68 mV left after 128 decisions. The fixture now opens its top plates
+during every clear pulse, as the converter does between F1 and F0, which
+boosts the gate every period. calreach then read 44 decisions and 0.75 mV
+at ss, and 47 decisions and 0.40 mV at tt (`signoff sim` runs of
+2026-12-21, extracted slice). In the converter the gate is boosted every
+frame. While powered down it is held on without a boost and decays to about
+VDDA, which still holds the plates at VCM against leakage.
+
+2.7 Top-plate share of the slice fixture
+----------------------------------------
+
+The calibration decks scale their bottom-plate ramps by an assumed top-plate
+share of 0.85. AC runs of the fixture on the extracted slice gave 0.728,
+0.756 and 0.746 at tt, ss and ff with the PMOS top-plate switch, so the
+offsets printed before were 12 to 17 percent larger than the offsets at the
+comparator input. With the NMOS switch the share is 0.854, 0.870 and 0.827,
+within 3 percent of the constant, which stands.
+
 3. Control and clock gate
 =========================
 
