@@ -19,12 +19,16 @@ VCM before each conversion, every comparator fires once, and its decision
 moves one charge packet into a passive switched-capacitor integrator that
 drives an auxiliary input pair in the comparator's preamplifier. The macro
 powers down between bursts and keeps its correction through the power-down.
+The top plates are reset through standard-Vt NMOS switches whose gate is
+bootstrapped to about 0.85 (VDDA + VCM), so no top-plate switch conducts
+while the plates swing inside the supply, at any supply and temperature of
+section 3.
 
 .. code-block:: text
 
     VINP,VINN --50R-- input switches --+-- C-net 1 (presets 1/4) -- slice 1 --+
     VREFP,VREFN ---- reference switches+-- C-net 2 (presets 2/4) -- slice 2 --+-- 12 step latches
-    VCM ---- top-plate switches -------+-- C-net 3 (presets 3/4) -- slice 3 --+   |
+    VCM -- bootstrapped top switches --+-- C-net 3 (presets 3/4) -- slice 3 --+   |
                                                                                  v
                     done gates, capacitor drivers (cicar_capdrv) <----------------+
     slice = preamplifier with aux pair + StrongARM comparator + 4 step latches
@@ -52,7 +56,10 @@ VDDD, VSSD  supply    conversion control, clock gate and their buffers
 VINP, VINN  input     differential analog input
 VREFP       input     upper DAC reference, 1.3 V
 VREFN       input     lower DAC reference, 0.5 V
-VCM         input     top-plate and integrator reset level, 0.9 V
+VCM         input     top-plate and integrator reset level, 0.9 V; also
+                      charges the bootstrap capacitor of the top-plate
+                      switch gate once a frame (8 to 13 uA at 25 MS/s,
+                      block run of the driver with its 12 switches)
 CLK         input     125 MHz conversion clock
 EN          input     high converts, low powers down
 RST_N       input     asynchronous reset of the control, the latches and the
@@ -93,12 +100,23 @@ ss     ss      1.62 V  -40 C       high
 ff     ff      1.98 V  85 C        low
 ====== ======= ======= =========== =======================
 
+Two crossings at low supply and high temperature are simulated as well,
+because leakage on the top plates is worst there. They run the residue
+testbench and a testbench of twelve extreme codes (signoff/cicar_cross.toml).
+
+========== ======= ======= =========== =======================
+Crossing   Process VDD     Temperature Resistors and capacitors
+========== ======= ======= =========== =======================
+fs_low_hot fs      1.62 V  85 C        typical
+ff_low_hot ff      1.62 V  85 C        low
+========== ======= ======= =========== =======================
+
 4. Electrical characteristics
 =============================
 
 The figures below are taken from signoff's specification table of the
-clean-clone run of ``.ci/run`` started on 2026-12-20 at 23:21 (commit
-66e58f7). Transistor figures come from the whole converter or its blocks
+clean-clone run of ``.ci/run`` started on 2026-12-21 at 05:30 (commit
+930396a). Transistor figures come from the whole converter or its blocks
 with the three quantizer slices simulated from their extracted layout and
 every other block from its schematic, with nominal devices. Min and max are
 over the tt, ss and ff corners, and typ is tt. Model figures are the
@@ -109,29 +127,55 @@ Parameter                                        Min      Typ      Max      Unit
 ================================================ ======== ======== ======== ====== ==========================
 Resolution                                                8                 bit
 Conversion rate                                           25                MS/s
-SNDR, 64 conversions, fin = 7/64 fs, -0.5 dBFS            49.41             dB     transistors, extracted
+SNDR, 64 conversions, fin = 7/64 fs, -0.5 dBFS            49.29             dB     transistors, extracted
                                                                                    slices, tt only
-SNDR, fin near fs/10, worst of 20 draws          47.67    48.17    48.17    dB     model
+SNDR, fin near fs/10, worst of 20 draws          47.80    48.33    48.33    dB     model
 DC levels, worst code error (16 levels)          0        0        1        code   transistors
 Model against transistors, worst code difference 0        0        1        code   model and transistors
-Active power, analog blocks and drivers                   1.51              mW     transistors, tt only
-Power-down current, analog blocks and drivers    0.111    0.142    1.03     uA     transistors
+Active power, analog blocks and drivers                   1.44              mW     transistors, tt only
+Power-down current, analog blocks and drivers    0.109    0.140    1.03     uA     transistors
 Wake-up, EN to first code within one code        0.082    0.122    0.123    us     transistors
-Settling, latch edge to 0.5 LSB                  2.54     2.69     3.24     ns     extracted slice,
+Settling, latch edge to 0.5 LSB                  2.54     2.83     3.42     ns     extracted slice,
                                                                                    schematic networks
 Bias start-up to 5 percent                       47.6     58.3     84.8     ns     transistors
-Correction range, smaller direction              36.7     46.7     57.4     mV     extracted slice
-Offset after calibration, worst of 10 samples    0.66     0.66     1.24     mV     model on extracted-slice
+Correction range, smaller direction              36.9     47.8     58.9     mV     extracted slice
+Offset after calibration, worst of 10 samples    0.80     1.08     1.08     mV     model on extracted-slice
                                                                                    block runs
-Held correction drift, 100 us at 85 C            0.0016   0.0016   0.10     mV     extracted slice
-Top-plate residue at the calibration fire        0.0011   0.0020   0.021    LSB    transistors, core
+Held correction drift, 100 us at 85 C            0.0008   0.0064   0.0064   mV     extracted slice
+Top-plate residue at the calibration fire        0.0015   0.0033   0.0135   LSB    transistors, core
+Top plates, lowest voltage over a run            0.106    0.126    0.126    V      transistors, core and
+                                                                                   converter
+Top plates, highest voltage over a run           1.679    1.679    1.711    V      transistors, core and
+                                                                                   converter
+Top-plate driver and switches, oxide over VDDA   1.030    1.030    1.065           transistors, core
 ================================================ ======== ======== ======== ====== ==========================
 
 In the table the first SNDR line is the transistor record at the typical
 corner alone, because a whole-converter record of 64 conversions is long.
 The model carries SNDR to every corner. The ss corner reads levels 63 and
 127 one code high on transistors (design note 1.9), and the model reads them
-at their ideal codes, so the two differ by one code there.
+at their ideal codes, so the two differ by one code there. The wake-up line
+reads the codes from EN on. The first DVALID after a wake comes after the
+bias-good count (section 6).
+
+The top plates are bounded because nothing on them may conduct. A plate
+below 0 V would forward-bias the junction of its NMOS switch and turn the
+off switch on from the plate side, and a plate above 1.98 V would put more
+than the highest supply across the oxide of the off switch. The oxide line
+is the highest gate-to-source or gate-to-drain voltage of the bootstrapped
+driver and the switches as a ratio to VDDA. A gate switched from rail to
+rail reads 1, and the rest is edge overshoot. The two crossings of section 3
+give the figures below, from the same run.
+
+================================================ ========== ========== ====== ==================
+Parameter                                        fs_low_hot ff_low_hot Unit   Source
+================================================ ========== ========== ====== ==================
+Twelve extreme codes, worst code error           0          0          code   transistors
+Top-plate residue at the calibration fire        0.0118     0.0039     LSB    transistors, core
+Top plates, lowest voltage over a run            0.134      0.136      V      transistors
+Top plates, highest voltage over a run           1.748      1.675      V      transistors
+Top-plate driver and switches, oxide over VDDA   1.043      1.038             transistors, core
+================================================ ========== ========== ====== ==================
 
 5. Frame timing
 ===============
@@ -172,7 +216,10 @@ a group stays consistent. DOUT and DVALID are driven at F0, four periods
 EN is read by the control only. When EN falls, the frame in flight ends
 without DVALID, BIAS_EN falls one period later, and the converter parks with
 every latch clear, the integrator switches open, every capacitor low and the
-top plates on VCM. The clock gate and the control sit on VDDD and hold their
+top plates on VCM. The top-plate switches are held on through the
+power-down without a boost, so their gate settles near VDDA, which holds the
+plates against leakage. The boost returns with the first frame after the
+wake. The clock gate and the control sit on VDDD and hold their
 outputs static, so a running CLK moves no VDDA node. The integrators keep the
 correction through the power-down.
 
@@ -194,25 +241,27 @@ RST_N must be held low from power-up until VDDA and VDDD are in range.
 The mode changes below were each run once on the whole converter at tt
 (transistors, extracted slices), by ``make modes``
 (``signoff sim mk/modes.toml modes_pins`` and ``modes_ramp`` with
-``--corner tt``, 2026-12-20). The clock-stop cases were also run in the
-Icarus testbench of the control, which checks READY after the bias-good count
-and 128 decisions.
+``--corner tt``, started 2026-12-21 at 06:51). The clock-stop cases were
+also run in the Icarus testbench of the control, which checks READY after
+the bias-good count and 128 decisions. The current held in reset after the
+supply ramp is read over the 50 ns that follow the ramp, so it holds the
+tail of the ramp's charging currents.
 
 ============================ ================================= =====================================
 Case                         Converter                         Figures
 ============================ ================================= =====================================
 CAL_EN low for 160 ns while  no packet while low, codes stay   0 fires and 0 dumps while low, held
-converting                   valid, packets resume             correction moved 0.004 mV
+converting                   valid, packets resume             correction moved 0.003 mV
                                                                (integrator), worst code error 0
-EN falls in a frame's second frame ends without DVALID, then   0 DVALID, 0 latches set, 0.198 uA
+EN falls in a frame's second frame ends without DVALID, then   0 DVALID, 0 latches set, 0.197 uA
 step, CLK running            parks                             from VDDA while parked
 Wake with a held correction  codes within one code             0.120 us from EN
-RST_N while EN is low and    parks at once, integrators to     0.143 uA parked, correction
+RST_N while EN is low and    parks at once, integrators to     0.142 uA parked, correction
 CLK is stopped               zero, wakes as after a reset      -6.28 to -0.023 mV (integrator),
                                                                first good code 0.131 us after EN,
                                                                READY low to the end of the run
 Input at +-0.85 V            clips                             codes 255 and 0, no wrap
-Supplies ramped 0 to 1.8 V   parked until RST_N is released,   0.101 uA held in reset, first good
+Supplies ramped 0 to 1.8 V   parked until RST_N is released,   0.245 uA held in reset, first good
 in 1 us, RST_N held low      then converts                     code 0.141 us after the release
 ============================ ================================= =====================================
 
@@ -221,9 +270,9 @@ and reads wrong. It is never marked by DVALID.
 
 The plot shows DOUT and the VDDA current around a wake with a held
 correction at tt, from the burst testbench (transistors, extracted slices,
-clean-clone run of 2026-12-20 at 18:49, whose circuit is unchanged since).
-The input sits at code 127, and the one wrong code is the conversion that
-was sampled as BIAS_EN rose.
+burst run of ``make plots`` on 2026-12-21, after the top-plate switch
+change). The input sits at code 127, and the one wrong code is the
+conversion that was sampled as BIAS_EN rose.
 
 .. image:: wake_up.png
    :alt: Wake-up with a held correction at tt
@@ -251,24 +300,29 @@ preamplifier and comparator.
 ============================================= ======== ======== ======== ====== =======================
 Quantity                                      tt       ss       ff       Unit   Source
 ============================================= ======== ======== ======== ====== =======================
-Correction range, smaller direction           46.7     36.7     57.4     mV     extracted slice
+Correction range, smaller direction           47.8     36.9     58.9     mV     extracted slice
 Step per decision at reset, input-referred    473      468      497      uV     block runs
 Decisions from reset to correct 20 mV         47       44       46       count  extracted slice
 Same, model                                   52       54       48       count  model
-Offset left after 128 decisions, 20 mV forced 0.20     0.62     0.30     mV     extracted slice
-Same, model                                   0.68     0.59     0.96     mV     model
-Offset after 128 decisions, worst of 10       0.66     1.24     0.73     mV     model on block runs
+Offset left after 128 decisions, 20 mV forced 0.40     0.75     0.44     mV     extracted slice
+Same, model                                   0.50     0.57     0.70     mV     model
+Offset after 128 decisions, worst of 10       1.08     1.04     0.80     mV     model on block runs
 samples
-Drift of the held correction, 100 us at 85 C  0.0016   0.0039   0.10     mV     extracted slice
+Drift of the held correction, 100 us at 85 C  0.0064   0.0008   0.0040   mV     extracted slice
 ============================================= ======== ======== ======== ====== =======================
 
 The row limits are 20 mV of range, 128 decisions, 2 mV of offset left and
-3 mV of drift. All are from the clean-clone run of 2026-12-20 at 23:21. The
+3 mV of drift. All are from the clean-clone run of 2026-12-21 at 05:30. The
+calibration testbenches scale their ramps by an assumed top-plate share that
+now matches their fixture's own within 3 percent, where it was 12 to 17
+percent off before the top-plate switch change (design note 2.7), so
+figures from before that change are not directly comparable. The
 transistor closed loop of the offset record (``make calibration-sweep``)
 read at most 0.64, 0.56 and 0.53 mV at tt, ss and ff in the clean-clone run
-of 2026-12-20 at 18:49, when CI still ran it. The model's offset includes
-one draw of its comparator noise, which is pessimistic (section 9), so it
-reads higher than the transistor loop.
+of 2026-12-20 at 18:49, when CI still ran it, with the previous top-plate
+switch and the previous share; it has not been run since. The model's
+offset includes one draw of its comparator noise, which is pessimistic
+(section 9), so it reads higher than the transistor loop.
 
 .. image:: model_calibration.png
    :alt: Calibration from reset with 20 mV forced, model
@@ -319,7 +373,7 @@ sampling instant. Raw offsets of the 20 mismatch draws have the input pair's
 Pelgrom sigma (3.64 mV).
 
 The block runs at each corner give the parameters below (model bench in
-the clean-clone run of 2026-12-20 at 23:21). Noise from .noise is an
+the clean-clone run of 2026-12-21 at 05:30). Noise from .noise is an
 estimate, because ngspice has no periodic noise analysis and its devices
 are silent in transient runs. The comparator
 estimate is taken at the balanced operating point during evaluation and is
@@ -329,16 +383,16 @@ noise is pessimistic.
 ================================================ ======== ======== ======== ====== ========================
 Parameter                                        tt       ss       ff       Unit   Source
 ================================================ ======== ======== ======== ====== ========================
-Y-node parasitic of each C-net side              23.1     24.1     21.4     fF     AC runs, schematic C-net
-X-node parasitic of each C-net side              28.8     29.9     27.1     fF     AC runs, schematic C-net
+Y-node parasitic of each C-net side              9.55     9.94     9.15     fF     AC runs, schematic C-net
+X-node parasitic of each C-net side              15.1     15.4     15.1     fF     AC runs, schematic C-net
 Preamplifier gain                                5.71     5.72     5.70            schematic preamplifier
 Preamplifier output time constant                0.138    0.160    0.116    ns     schematic preamplifier
 Aux correction at the integrator ends            +-44     +-32     +-57     mV     schematic preamplifier
-Raw slice offset, nominal devices                -1.15    -1.11    -1.17    mV     extracted slice
+Raw slice offset, nominal devices                -1.01    -1.07    -0.95    mV     extracted slice
 Hysteresis (below the 2.4 mV ramp resolution)    0        0        0        mV     extracted slice
 Preamplifier noise at the slice input            519      422      606      uV rms .noise estimate
 Comparator noise at the slice input              403      777      280      uV rms .noise estimate
-kT/C at the input                                196      157      237      uV rms model, from the
+kT/C at the input                                191      153      230      uV rms model, from the
                                                                                    C-net capacitances
 ================================================ ======== ======== ======== ====== ========================
 
@@ -348,7 +402,7 @@ output noise, and the block run fails if they give none.
 
 The model's figures follow. SNDR at fs/10 is the worst of 20 mismatch draws
 (model bench). The long records come from ``make records`` (started
-2026-12-21 at 00:31), with one mismatch draw for the spectrum and for SNDR
+2026-12-21 at 06:50), with one mismatch draw for the spectrum and for SNDR
 against frequency, and the worst of 20 draws for DNL and INL from the code
 density of 32,768 conversions. The model holds no track bandwidth and no
 switch nonlinearity, so its SNDR does not fall with input frequency. The
@@ -357,12 +411,12 @@ transistor sine record at 7/64 fs (section 4) carries those effects.
 =================================================== ======== ======== ======== ====== =================
 Figure                                              tt       ss       ff       Unit   Source
 =================================================== ======== ======== ======== ====== =================
-SNDR near fs/10 (103/1024 fs), worst of 20 draws    48.17    47.67    47.88    dB     model bench
-SNDR, 8,192 conversions at 821/8192 fs, draw 1      48.36    47.88    48.14    dB     make records
-ENOB of the same record                             7.74     7.66     7.71     bit    make records
-DNL, worst of 20 draws                              0.26     0.30     0.47     LSB    make records
-INL, worst of 20 draws                              0.13     0.18     0.29     LSB    make records
-SNDR, lowest of eight inputs up to 0.497 fs         48.42    47.60    48.10    dB     make records
+SNDR near fs/10 (103/1024 fs), worst of 20 draws    48.33    47.80    48.20    dB     model bench
+SNDR, 8,192 conversions at 821/8192 fs, draw 1      48.48    48.04    48.41    dB     make records
+ENOB of the same record                             7.76     7.69     7.75     bit    make records
+DNL, worst of 20 draws                              0.27     0.32     0.29     LSB    make records
+INL, worst of 20 draws                              0.18     0.19     0.18     LSB    make records
+SNDR, lowest of eight inputs up to 0.497 fs         48.34    47.84    48.27    dB     make records
 =================================================== ======== ======== ======== ====== =================
 
 The code density of 32,768 conversions puts about 130 conversions in each
@@ -379,4 +433,4 @@ dc_levels testbench at each corner, where the model converts the same
 sampled inputs with that corner's block parameters. They agree exactly at
 tt and ff. At ss the transistors read levels 63 and 127 one code high and
 the model reads them at their ideal codes, a worst difference of one code
-(clean-clone run of 2026-12-20 at 23:21).
+(clean-clone run of 2026-12-21 at 05:30).

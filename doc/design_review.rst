@@ -186,7 +186,8 @@ unless a figure says schematic slices.
        read high.
      - serious
      - Top-plate PMOS 40 um, XP-XN and YP-YN shorts, SAMPLE rising two stages
-       after SAMPLE_I, Cb re-derived for the new Cp.
+       after SAMPLE_I, Cb re-derived for the new Cp. The PMOS and the shorts
+       were later replaced by the bootstrapped NMOS switch of F1.
      - residue bench (top_plate_residue at most 0.05 LSB), dc_levels,
        settle near-ties 0.1 LSB below an a, b and c threshold
      - 0.0078, 0.00067 and 0.0022 LSB at ss, tt and ff with schematic slices, 0.021 LSB at ss with drawn slices; dc_levels at ss 0 codes (schematic slices) and 1 code (drawn slices)
@@ -307,3 +308,75 @@ copy. The table gives the figure each one read in the clean-clone run of
      - lvs
      - LVS mismatch
 
+6. Review of the built converter
+================================
+
+The converter that signed off at its three corners was read again as an
+analog design and as a verification plan, with short block runs and a
+residue run at crossed corners. The table below gives the finding that has
+been worked so far. Its figures come from the clean-clone run of
+``.ci/run`` started on 2026-12-21 at 05:30 (commit 930396a), with the slices
+extracted and the other blocks from their schematics. The other findings of
+that review (F2, F3 and V1 to V6) are not worked yet.
+
+.. list-table:: Findings on the built converter
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - F1
+     - At fs and at ff, each at 1.62 V and 85 C, the residue bench converted
+       the top code centre as 252. The Y plates rose 70 to 80 mV above
+       VDDA, and the LVT PMOS top-plate switches and shorts leaked through
+       their junctions and channels.
+     - serious
+     - One standard-Vt NMOS of 4/0.15 a plate, its gate bootstrapped to
+       about 0.85 (VDDA + VCM) by cicar_topdrv with a cascoded pull-down,
+       no shorts, and the bridge re-derived for the new Y parasitic (design
+       notes 2.4 to 2.7).
+     - signoff/cicar_cross.toml at fs and ff with 1.62 V and 85 C (residue
+       and dc_extremes, twelve extreme codes); plate_low and plate_high rows
+       on residue and dc_levels at tt, ss and ff; top_gate_oxide on residue
+       in both configurations
+     - crossings: every extreme code exact, residue 0.0118 and 0.0039 LSB,
+       plates 0.134 to 1.748 V; locked corners: plates 0.106 to 1.711 V,
+       residue at most 0.0135 LSB, oxide ratio at most 1.065
+
+7. Review of the plan revised after section 6
+=============================================
+
+The revised plan and the work drafted from section 6 were read once more,
+with single-device runs of the switches. The table below gives the findings
+that bear on the top plates, with the run that covers each one. P1, P4 and
+P5 are not worked yet.
+
+.. list-table:: Findings on the revised plan
+   :header-rows: 1
+   :widths: 4 34 30 16 16
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+     - Figure
+   * - P2
+     - A boosted gate reaches VCM + VDDA, beyond what a 1.8 V device may
+       hold, and NMOS switches lower the plates as they open.
+     - The pull-down of TOPG is cascoded with its gate at VDDA, the bottom
+       plate of the boost capacitor moves only once TOPG has turned its
+       pass device on, and the lowest and highest plate voltages are
+       bounded at every corner.
+     - residue (top_gate_oxide), plate_low and plate_high rows
+     - oxide ratio 1.030, 1.065 and 1.038 at tt, ss and ff, 1.043 and 1.038
+       at the crossings; lowest plate 0.106 V (residue at ss)
+   * - P3
+     - Parking the unreached Y units at mid-level moves every group-a and
+       group-b threshold by about 7.5 LSB.
+     - Not used. The NMOS switches make it unnecessary.
+     - dc_levels, dc_extremes
+     - dc_levels worst code error 0, 1 and 0 at tt, ss and ff

@@ -32,9 +32,8 @@ XBCL CLRG  VSS VSS VDDD VDDD CLR                sky130_fd_sc_hd__buf_8
 * ---- slice with its sources and loads ----------------------------------
 * Each top-plate node carries the C-net's X capacitance, driven from a
 * 50 ohm bottom-plate source, and the C-net's top-plate switch to VCM with
-* its bootstrapped gate driver. VOS
-* sits in series with INP. Every step-latch output drives its latch buffer
-* through 50 fF of wire.
+* its bootstrapped gate driver. VOS sits in series with INP. Every
+* step-latch output drives its latch buffer through 50 fF of wire.
 .subckt slice_fixture LATCH ARMCAL ARMA PCHG PDMP CLRC CLR RSTI SAMPT BPP BPN
 + VBN VREFP VREFN VCM Q1A Q0A VDDA VDDD VSS vos=0
 XS INPS XN VBN LATCH ARMA VSS VSS VSS ARMCAL CLR CLRC PCHG PDMP RSTI VREFP VREFN VCM

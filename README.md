@@ -6,15 +6,17 @@ behind its own bridged capacitor network, and converts in five cycles of a
 125 MHz clock. Comparator offsets are removed in the background: while the
 top plates are shorted to VCM each comparator fires once, and its decision
 moves one charge packet into a passive switched-capacitor integrator that
-drives an auxiliary pair in the comparator's preamplifier. The macro powers
-down between bursts.
+drives an auxiliary pair in the comparator's preamplifier. The top plates
+are reset through NMOS switches whose gate is bootstrapped above the supply,
+so no switch on a top plate conducts at any supply and temperature of the
+specification. The macro powers down between bursts.
 
 ## 1. Block diagram
 
 ```
  VINP,VINN --50R-- input switches --+-- C-net 1 (presets 1/4) -- slice 1 --+
  VREFP,VREFN ---- reference switches+-- C-net 2 (presets 2/4) -- slice 2 --+-- 12 step latches
- VCM ---- top-plate switches -------+-- C-net 3 (presets 3/4) -- slice 3 --+   |
+ VCM -- bootstrapped top switches --+-- C-net 3 (presets 3/4) -- slice 3 --+   |
                                                                               v
                  done gates, capacitor drivers (cicar_capdrv) <----------------+
  slice = preamplifier with aux pair + StrongARM comparator + 4 step latches + cal latch + integrator
@@ -25,9 +27,9 @@ down between bursts.
 ## 2. Results
 
 The datasheet, doc/datasheet.rst, describes the macro in full. The figures
-below come from the clean-clone run of `.ci/run` started on 2026-12-20 at
-23:21 on 8 cores (commit 66e58f7), in which `signoff run` ended with
-SIGNOFF PASS on both configurations in signoff/. Transistor figures come from
+below come from the clean-clone run of `.ci/run` started on 2026-12-21 at
+05:30 on 8 cores (commit 930396a), in which `signoff run` ended with SIGNOFF
+PASS on all three configurations in signoff/. Transistor figures come from
 runs with the three slices simulated from their extracted layout and every
 other block from its schematic, with nominal devices. Model figures come from
 the Python model, fed by block runs at the same corner. The offset row draws
@@ -37,48 +39,71 @@ mismatch draws of its own. Items not met stand in `signoff/pending`, which
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| sine_tt, SNDR at fin = 7/64 fs (transistors) | at least 45 dB | 49.4 dB | | | sine |
-| sndr_model, SNDR near fs/10, worst of 20 draws (model) | at least 45 dB, 47 stretch | 48.2 dB | 47.7 dB | 47.9 dB | model |
-| power_active | at most 3 mW | 1.51 mW | | | sine |
+| sine_tt, SNDR at fin = 7/64 fs (transistors) | at least 45 dB | 49.3 dB | | | sine |
+| sndr_model, SNDR near fs/10, worst of 20 draws (model) | at least 45 dB, 47 stretch | 48.3 dB | 47.8 dB | 48.2 dB | model |
+| power_active | at most 3 mW | 1.44 mW | | | sine |
 | dc_levels, worst code error | at most 1 code | 0 | 1 | 0 | dc_levels |
 | model_agreement, model against transistors | at most 1 code | 0 | 1 | 0 | dc_levels |
-| settling, latch edge to 0.5 LSB | at most 6 ns | 2.69 ns | 3.24 ns | 2.54 ns | settle |
-| settle cases, worst code error | at most 1 code (project) | 1 | 1 | 0 | settle |
-| wakeup, EN to the first code within one code | at most 2 us, 1 us stretch | 0.122 us | 0.123 us | 0.082 us | burst |
-| power_down, VDDA current | at most 5 uA | 0.142 uA | 0.111 uA | 1.03 uA | burst |
+| settling, latch edge to 0.5 LSB | at most 6 ns | 2.83 ns | 3.42 ns | 2.54 ns | settle |
+| settle cases, worst code error | at most 1 code (project) | 1 | 1 | 1 | settle |
+| wakeup, EN to the first code within one code (see below) | at most 2 us, 1 us stretch | 0.122 us | 0.123 us | 0.082 us | burst |
+| power_down, VDDA current | at most 5 uA | 0.140 uA | 0.109 uA | 1.03 uA | burst |
 | power-down current of the core by block | at most 2.5 uA (project) | 0.0046 uA | 0.0011 uA | 0.877 uA | leak |
-| top-plate residue at the R1 cal fire | at most 0.05 LSB (project) | 0.0020 LSB | 0.021 LSB | 0.0011 LSB | residue |
+| top-plate residue at the R1 cal fire | at most 0.05 LSB (project) | 0.0033 LSB | 0.0135 LSB | 0.0015 LSB | residue |
+| lowest top plate over the run | at least 0 V (project) | 0.126 V | 0.106 V | 0.119 V | residue |
+| highest top plate over the run | at most 1.98 V (project) | 1.674 V | 1.711 V | 1.684 V | residue |
+| lowest and highest top plate | 0 to 1.98 V (project) | 0.137 to 1.679 V | 0.137 to 1.689 V | 0.133 to 1.665 V | dc_levels |
+| top-plate driver and switch oxide over VDDA | at most 1.1 (project) | 1.030 | 1.065 | 1.038 | residue |
 | latch both-set fires | 0 (project) | 0 | 0 | 0 | latch |
 | D1 and D0 overlaps, every latch | 0 (project) | 0 (sine, settle, burst, dc_levels) | 0 (settle, burst, dc_levels) | 0 (settle, burst, dc_levels) | whole converter |
-| cal_range, smaller direction | at least 20 mV | 46.7 mV | 36.7 mV | 57.4 mV | range (both configurations) |
-| droop, 100 us at 85 C | at most 3 mV | 0.0016 mV | 0.0039 mV | 0.10 mV (one ramp step) | droop |
+| cal_range, smaller direction | at least 20 mV | 47.8 mV | 36.9 mV | 58.9 mV | range (slice configuration) |
+| droop, 100 us at 85 C | at most 3 mV | 0.0064 mV | 0.0008 mV | 0.0040 mV | droop |
 | bias_startup | at most 500 ns | 58.3 ns | 84.8 ns | 47.6 ns | startup |
-| offset_cal, worst of 10 samples (model on block runs) | at most 2 mV | 0.66 mV | 1.24 mV | 0.73 mV | calibration |
-| calreach, decisions to correct 20 mV | at most 128 (project) | 47 (model 52) | 44 (model 54) | 46 (model 48) | calreach |
-| calreach, offset left after 128 decisions | at most 2 mV (project) | 0.20 mV (model 0.68) | 0.62 mV (model 0.59) | 0.30 mV (model 0.96) | calreach |
+| offset_cal, worst of 10 samples (model on block runs) | at most 2 mV | 1.08 mV | 1.04 mV | 0.80 mV | calibration |
+| calreach, decisions to correct 20 mV | at most 128 (project) | 47 | 44 | 46 | calreach |
+| calreach, offset left after 128 decisions | at most 2 mV (project) | 0.40 mV | 0.75 mV | 0.44 mV | calreach |
 | calreach, cal latch both-set fires | 0 (project) | 0 | 0 | 0 | calreach |
 | flow_setup, worst of slow and fast, 5 percent derate | at least 0 ns | 0.124 ns | | | flow |
 | flow_hold, worst of slow and fast, 5 percent derate | at least 0 ns | 0.123 ns | | | flow |
 | flow_drc, router and antenna violations | 0 | 0 | | | flow |
 | logic testbench failures and unknown outputs | 0 | 0 and 0 | | | logic |
 
+The crossings of signoff/cicar_cross.toml run the residue bench and twelve
+extreme codes (0, 255, 1, 254, 2, 252, 3, 234, 63, 192, 64, 191, each frame
+nearly full scale from the last) at low supply and high temperature, where
+leakage on the top plates is worst. Their figures, from the same run, are
+given below.
+
+| Row (project) | Limit | fs, 1.62 V, 85 C | ff, 1.62 V, 85 C | Bench |
+|---|---|---|---|---|
+| worst code error of the twelve extreme codes | at most 1 code | 0 | 0 | dc_extremes |
+| D1 and D0 overlaps, every latch | 0 | 0 | 0 | dc_extremes |
+| top-plate residue at the R1 cal fire | at most 0.05 LSB | 0.0118 LSB | 0.0039 LSB | residue |
+| lowest top plate over the run | at least 0 V | 0.134 V (both benches) | 0.136 V (residue) | residue, dc_extremes |
+| highest top plate over the run | at most 1.98 V | 1.748 V (dc_extremes) | 1.675 V (residue) | residue, dc_extremes |
+| top-plate driver and switch oxide over VDDA | at most 1.1 | 1.043 | 1.038 | residue |
+
 The planted faults were each caught in that run. A bridge capacitor twice its
-size (tests/faults/double_bridge.patch) brought the model's SNDR to 31.1,
+size (tests/faults/double_bridge.patch) brought the model's SNDR to 30.8,
 30.8 and 30.9 dB at tt, ss and ff. A step-latch driver at a tenth of its
-size read code error 16 at ss in the settle bench. Two swapped CUR groups
-gave 4,691 logic testbench failures, and unequal load resistors in the slice
-layout failed LVS.
+size read code error 16 at ss in the settle bench (settling 5.71 ns there,
+inside the 6 ns row). Two swapped CUR groups gave 4,691 logic testbench
+failures, and unequal load resistors in the slice layout failed LVS.
 
 The spectrum of the tt sine record is plotted below. The PNG is generated by
 `python/cicar/plots.py` (it needs matplotlib) from the codes that the sine
-bench writes (`sine_codes.txt` in its run folder); this one comes from
-`signoff sim signoff/cicar.toml sine --corner tt` with the extracted slices.
+bench writes (`sine_codes.txt` in its run folder); this one comes from the
+sine run at tt of the clean-clone run of 2026-12-21 at 05:30, with the
+extracted slices.
 
 ![Sine spectrum at tt](doc/sine_spectrum.png)
 
 READY and DVALID rise 64 clock cycles after the enable is synchronised
-(bias-good), so codes reach the host about 0.55 us after EN. The wakeup row
-reads the codes from EN on, as the analog path settles well before that.
+(bias-good), so codes reach the host about 0.55 us after EN. The locked
+wakeup rows now name the first DVALID after which every code is within one
+code, while the burst bench still reads the codes from EN on and its run ends
+before the first DVALID after the wake. That difference stands open in
+signoff/pending as wakeup_dvalid.
 
 ## 3. Records
 
@@ -87,10 +112,10 @@ are recorded here and in the datasheet.
 
 | Target | What it runs | Results |
 |---|---|---|
-| `make records` | model records at tt, ss and ff: 8,192-conversion spectrum, DNL and INL from the code density of 32,768 conversions (worst of 20 draws), SNDR at eight input frequencies up to 0.497 fs, calibration from reset with 20 mV forced | at tt, ss and ff (run started 2026-12-21 at 00:31): spectrum SNDR 48.4, 47.9 and 48.1 dB; DNL at most 0.26, 0.30 and 0.47 LSB and INL at most 0.13, 0.18 and 0.29 LSB; SNDR at least 48.4, 47.6 and 48.1 dB over the eight frequencies (the model has no track bandwidth, so it stays flat); 52, 54 and 48 decisions to 20 mV |
-| `make plots` | the datasheet plots from the tt records and one burst run at tt | doc/model_spectrum.png, doc/model_linearity.png, doc/model_calibration.png, doc/wake_up.png |
-| `make calibration-sweep` | the transistor closed loop of the offset record, 10 samples at each corner, 128 decisions and then coarse and fine trip searches (about 280 CPU-minutes) | worst offset 0.64, 0.56 and 0.53 mV at tt, ss and ff, with no failure, in the clean-clone run of 2026-12-20 at 18:49, when CI still ran this loop; not run since |
-| `make modes` | mode changes on the whole converter at tt (datasheet section 6) | every case valid or in its defined idle on 2026-12-20: codes 255 and 0 beyond full scale, 0 packets while CAL_EN is low, 0 DVALID after EN falls mid-frame, integrators to -0.023 mV by RST_N with CLK stopped, first good code 0.141 us after RST_N following a 1 us supply ramp; 28.5 and 16.6 CPU-minutes |
+| `make records` | model records at tt, ss and ff: 8,192-conversion spectrum, DNL and INL from the code density of 32,768 conversions (worst of 20 draws), SNDR at eight input frequencies up to 0.497 fs, calibration from reset with 20 mV forced | at tt, ss and ff (run started 2026-12-21 at 06:50, 8 cores): spectrum SNDR 48.5, 48.0 and 48.4 dB; DNL at most 0.27, 0.32 and 0.29 LSB and INL at most 0.18, 0.19 and 0.18 LSB; SNDR at least 48.3, 47.8 and 48.3 dB over the eight frequencies (the model has no track bandwidth, so it stays flat); 52, 54 and 48 decisions to 20 mV |
+| `make plots` | the datasheet plots from the tt records and one burst run at tt (needs matplotlib) | doc/model_spectrum.png, doc/model_linearity.png, doc/model_calibration.png, doc/wake_up.png, remade on 2026-12-21 from the records above and a burst run at tt (wake_us 0.1224 us, 20.1 minutes of simulation) |
+| `make calibration-sweep` | the transistor closed loop of the offset record, 10 samples at each corner, 128 decisions and then coarse and fine trip searches (about 280 CPU-minutes) | worst offset 0.64, 0.56 and 0.53 mV at tt, ss and ff, with no failure, in the clean-clone run of 2026-12-20 at 18:49, when CI still ran this loop, with the previous top-plate switch; not run since |
+| `make modes` | mode changes on the whole converter at tt (datasheet section 6) | every case valid or in its defined idle in the run started 2026-12-21 at 06:51: codes 255 and 0 beyond full scale, 0 packets while CAL_EN is low, 0 DVALID after EN falls mid-frame, integrators to -0.023 mV by RST_N with CLK stopped, first good code 0.141 us after RST_N following a 1 us supply ramp; 27.1 and 14.4 minutes of simulation (ngspice elapsed time, 8 cores) |
 | `make flow` | the control through the stock OpenROAD flow on sky130hd (also a CI bench) | 4,695 um2 of standard cells, 416 logic cells, on an 87 x 87 um die; about 5 CPU-minutes |
 
 ## 4. Layout
@@ -99,7 +124,8 @@ The quantizer slice is drawn by `layout/cicar_slice.py` and built by
 `make layout` into `build/layout/cicar_slice.gds`, which is never committed.
 `signoff/cicar_slice.toml` checks its DRC (the kit's KLayout deck and Magic's
 full rules), LVS and extraction, which pass in the clean-clone run, and runs
-cal_range on the extracted slice.
+cal_range on the extracted slice. That configuration alone holds the
+cal_range row.
 The slice is 206.1 um by 192.0 um, 39,568 um2, and the three slices take
 118,704 um2 (reported, not bound). The plot is made by
 `layout/plot_slice.py` (`make layout-plot`). The conversion control, routed
@@ -115,7 +141,7 @@ Two commands set up and check a fresh machine:
 
 ```
 make sim     # the typical conversion: sixteen DC levels through the whole converter at tt
-make test    # pytest, then signoff run on both configurations in signoff/
+make test    # pytest, then signoff run on the three configurations in signoff/
 ```
 
 The project needs the `signoff` sign-off tool, with ngspice 45, Verilator,
@@ -138,30 +164,40 @@ three attempts to cut the rate are in doc/design_notes.rst, notes 1.7 and
 1.10. `make sim` runs one dc_levels record at tt and the model on the same inputs, about 17 CPU-minutes.
 
 `.ci/run` prints its wall time and the CPU-minutes of every process it
-started. The clean-clone run started on 2026-12-20 at 23:21 on 8 cores took
-74 minutes and 421.2 CPU-minutes. That is over the plan's 300 CPU-minute
-ceiling, and a 2-core machine would need well over its 120 minutes, so the
-budget stands unmet in signoff/pending with its three attempts. Moving the
-ten-sample offset record from the transistor closed loop (281 minutes in
-the run of 18:49) to the model on per-sample block runs cut it to about
-68 minutes. The table below sums the time of each run folder by bench in the
-run of 23:21 (all corners, or all samples).
+started. The clean-clone run started on 2026-12-21 at 05:30 on 8 cores
+(commit 930396a) took 79 minutes and 435.0 CPU-minutes. Model records
+(`make records`, at the lowest priority) ran beside it for part of that
+time, so its wall time is longer than an idle machine gives, while its
+CPU-minutes count its own processes only. The run before the top-plate
+change (2026-12-20 at 23:21, 8 cores) took 74 minutes and 421.2
+CPU-minutes. The crossing configuration added about 40 minutes of
+simulation, and dropping the range bench from the main configuration saved
+about 20. That is over the plan's 300 CPU-minute ceiling, and a 2-core
+machine would need well over its 120 minutes, so the budget stands unmet in
+signoff/pending with its three attempts.
+
+The table below sums the elapsed time of the simulations in each run folder
+by bench in the run of 05:30 (all corners, or all samples), from the
+`rusage` lines of the ngspice logs. The machine was loaded beyond its 8
+cores for much of the run, so these minutes read up to about 15 percent
+above CPU time. The flow, logic, leak and startup benches print no such
+line and are left out.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| burst | 3 | 70 |
+| burst | 3 | 80 |
 | calibration (10 samples a corner, block runs and the model) | 30 | 68 |
-| dc_levels (with the model's block runs) | 3 | 55 |
-| sine | 1 | 53 |
-| settle | 3 | 37 |
-| droop | 3 | 35 |
-| planted fault weak_latch_driver (settle) | 3 | 32 |
-| calreach (with the model's block runs) | 3 | 26 |
-| range, both configurations | 6 | 39 |
-| model | 3 | 7 |
-| latch, residue | 6 | 13 |
-| flow | 1 | 5 |
-| planted fault double_bridge (model) | 3 | 4 |
+| dc_levels (with the model's block runs) | 3 | 67 |
+| sine | 1 | 55 |
+| droop | 3 | 36 |
+| settle | 3 | 34 |
+| planted fault weak_latch_driver (settle) | 3 | 34 |
+| dc_extremes (crossings) | 2 | 33 |
+| calreach (with the model's block runs) | 3 | 33 |
+| residue, main configuration and crossings | 5 | 13 |
+| model | 3 | 6 |
+| latch | 3 | 6 |
+| planted fault double_bridge (model) | 3 | 6 |
 
 ## 7. Files
 
