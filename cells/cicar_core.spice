@@ -23,7 +23,7 @@ XDARMK  ARM_CAL_I ARM_CAL VDDA VSSA cicar_buf wn=1 wp=2
 * Sampling drivers
 * ----------------------------------------------------------------------
 * The top plates open first at the sampling instant. TOPG falls below VCM
-* about 0.3 ns after SAMPLE_I at ss, and the bottom-plate SAMPLE falls after
+* about 0.3 ns after SAMPT at ss, and the bottom-plate SAMPLE falls after
 * nine more small stages. At F0 the delay only costs top-plate reset time, so
 * XDS10 lets SAMPLE rise two stages after SAMPLE_I. PD holds the top plates
 * on VCM while powered down.
