@@ -18,6 +18,7 @@ build: cosim layout
 # then the model's codes for the same inputs
 sim: build
 	$(SIGNOFF) sim signoff/cicar.toml dc_levels --corner tt --out build/sim
+	@cat build/sim/spec/dc_levels/tt/post.log
 
 # transistor offset record, ten closed-loop samples at tt, ss and ff, about
 # 280 CPU-minutes; CI reads offset_cal from the model

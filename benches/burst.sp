@@ -11,13 +11,14 @@ CICAR burst: convert, power down with a correction held, wake
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
-* CAL_EN rises just after bias-good, so READY does not wait for 128
-* decisions and the packets that follow leave a correction on the
-* integrators. EN then falls with CLK running, and the VDDA current is
-* averaged once the stop has settled. EN rises again at ten2 and codes are
-* read from there on. The input is the centre of code 127.
-.param tclk_start=2n trst=10n ten=20n tcal=580n toff=800n ten2=1000n
-.param tidd1=900n tidd2=1000n tstop=1.34u
+* CAL_EN rises between the bias-good edge (170 ns) and the next, so READY
+* follows the bias count and about five fine packets leave a correction on
+* the integrators. EN then falls with CLK running, and the VDDA current is
+* averaged once the stop has settled. EN rises again at ten2, and the run
+* ends after the fourth DVALID that the wake can give (the first comes
+* 0.18 us after EN, once the bias count has run).
+.param tclk_start=2n trst=10n ten=20n tcal=182n toff=400n ten2=600n
+.param tidd1=500n tidd2=600n tstop=1.0u
 .csparam tidd1={tidd1} tidd2={tidd2} tstop={tstop}
 .param vhalf={(-0.8+127.5*0.00625)/2}
 VINP vinp_s 0 {vcm+vhalf}
@@ -27,6 +28,8 @@ RINN vinn_s vinn 50
 
 .save v(xdut.pdmp) v(xdut.pchg) v(xdut.rsti) v(xdut.bias_en) i(vdda)
 .save v(xdut.xcore.xslice1.intp) v(xdut.xcore.xslice1.intn)
+.save v(xdut.xcore.xslice2.intp) v(xdut.xcore.xslice2.intn)
+.save v(xdut.xcore.xslice3.intp) v(xdut.xcore.xslice3.intn)
 
 .control
 set num_threads=1

@@ -11,7 +11,9 @@ CICAR twelve DC levels stepping by nearly full scale
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
-.param tclk_start=2n trst=10n ten=20n toff=10u tcal=1n
+* CAL_EN rises between the bias-good edge (170 ns) and the next, so READY
+* follows the bias count and the record runs with fine background packets.
+.param tclk_start=2n trst=10n ten=20n toff=10u tcal=182n
 * Level i is sampled at 174.5 ns + i x 40 ns and applied 30 ns before, as in
 * dc_levels. The codes alternate between the ends of the range, and each
 * frame samples an input nearly full scale away from the one before.

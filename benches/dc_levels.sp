@@ -11,7 +11,9 @@ CICAR sixteen DC levels at code centres
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
-.param tclk_start=2n trst=10n ten=20n toff=10u tcal=1n
+* CAL_EN rises between the bias-good edge (170 ns) and the next, so READY
+* follows the bias count and the record runs with fine background packets.
+.param tclk_start=2n trst=10n ten=20n toff=10u tcal=182n
 * Level i is sampled at 174.5 ns + i x 40 ns, once the bias has started at
 * ss, and applied 30 ns before, while the previous conversion runs with its
 * input switches open. Codes

@@ -13,7 +13,9 @@ CICAR top-plate settling and near-tie cases
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
-.param tclk_start=2n trst=10n ten=20n toff=10u tcal=1n
+* CAL_EN rises between the bias-good edge (170 ns) and the next, so READY
+* follows the bias count and the record runs with fine background packets.
+.param tclk_start=2n trst=10n ten=20n toff=10u tcal=182n
 * Cases in LSB above the bottom of the range: 63.5, 128.5 and 192.5 move the
 * top plates furthest, 64.5 is the state-1 case at the code-64 centre,
 * 128.1, 144.1 and 132.1 sit 0.1 LSB above an a, b and c threshold, and

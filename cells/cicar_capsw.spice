@@ -2,17 +2,21 @@
 * cicar_capsw.spice        bottom-plate switches of one capacitor, both sides
 * ----------------------------------------------------------------------
 
-.subckt cicar_capsw BPP BPN VINP VINN VREFP VREFN SAMPLE SAMPLEB H HB L LB VDDA VSSA
+.subckt cicar_capsw BPP BPN VINP VINN VREFP VREFN SAMPLE SAMPLEB H HB L LB VDDA VSSA units=4
+.param wn={1.25*units} wp={2.5*units}
 
 * ----------------------------------------------------------------------
 * Input switches
 * ----------------------------------------------------------------------
 * Bottom-plate sampling: the instant is set by the top-plate switches, so these
 * may open late. The reference gates are held off by SAMPLE in cicar_capdrv.
-xinp   BPP    SAMPLE  VINP   VSSA  sky130_fd_pr__nfet_01v8_lvt w=5     l=0.15  ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 0.5..0.9 V input, 4 Cu in under 50 ps
-xipp   BPP    SAMPLEB VINP   VDDA  sky130_fd_pr__pfet_01v8_lvt w=10    l=0.35  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 0.9..1.3 V input, LVT length floor
-xinn   BPN    SAMPLE  VINN   VSSA  sky130_fd_pr__nfet_01v8_lvt w=5     l=0.15  ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror of xinp
-xipn   BPN    SAMPLEB VINN   VDDA  sky130_fd_pr__pfet_01v8_lvt w=10    l=0.35  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ mirror of xipp
+* units is the position's capacitor in Cu. The widths follow it, so every
+* position tracks with the same time constant and loads SAMPLE and SAMPLEB
+* only as much as its capacitor needs.
+xinp   BPP    SAMPLE  VINP   VSSA  sky130_fd_pr__nfet_01v8_lvt w={wn}  l=0.15  ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ 0.5..0.9 V input, 1.25 um a Cu, 4 Cu in under 50 ps at tt
+xipp   BPP    SAMPLEB VINP   VDDA  sky130_fd_pr__pfet_01v8_lvt w={wp}  l=0.35  ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ 0.9..1.3 V input, 2.5 um a Cu, LVT length floor
+xinn   BPN    SAMPLE  VINN   VSSA  sky130_fd_pr__nfet_01v8_lvt w={wn}  l=0.15  ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ mirror of xinp
+xipn   BPN    SAMPLEB VINN   VDDA  sky130_fd_pr__pfet_01v8_lvt w={wp}  l=0.35  ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ mirror of xipp
 
 * ----------------------------------------------------------------------
 * Reference switches

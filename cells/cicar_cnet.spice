@@ -33,7 +33,7 @@
 * ----------------------------------------------------------------------
 
 * group a
-xsa1  bpa1p bpa1n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_A1 HB_A1 L_A1 LB_A1 VDDA VSSA cicar_capsw
+xsa1  bpa1p bpa1n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_A1 HB_A1 L_A1 LB_A1 VDDA VSSA cicar_capsw units=4
 xca1p1 XP  bpa1p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca1p2 XP  bpa1p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca1p3 XP  bpa1p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -42,7 +42,7 @@ xca1n1 XN  bpa1n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca1n2 XN  bpa1n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca1n3 XN  bpa1n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca1n4 XN  bpa1n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xsa2  bpa2p bpa2n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_A2 HB_A2 L_A2 LB_A2 VDDA VSSA cicar_capsw
+xsa2  bpa2p bpa2n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_A2 HB_A2 L_A2 LB_A2 VDDA VSSA cicar_capsw units=4
 xca2p1 XP  bpa2p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca2p2 XP  bpa2p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca2p3 XP  bpa2p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -51,7 +51,7 @@ xca2n1 XN  bpa2n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca2n2 XN  bpa2n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca2n3 XN  bpa2n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca2n4 XN  bpa2n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xsa3  bpa3p bpa3n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_A3 HB_A3 L_A3 LB_A3 VDDA VSSA cicar_capsw
+xsa3  bpa3p bpa3n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_A3 HB_A3 L_A3 LB_A3 VDDA VSSA cicar_capsw units=4
 xca3p1 XP  bpa3p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca3p2 XP  bpa3p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca3p3 XP  bpa3p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -62,18 +62,18 @@ xca3n3 XN  bpa3n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xca3n4 XN  bpa3n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * group b
-xsb1  bpb1p bpb1n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_B1 HB_B1 L_B1 LB_B1 VDDA VSSA cicar_capsw
+xsb1  bpb1p bpb1n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_B1 HB_B1 L_B1 LB_B1 VDDA VSSA cicar_capsw units=1
 xcb1p1 XP  bpb1p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcb1n1 XN  bpb1n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xsb2  bpb2p bpb2n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_B2 HB_B2 L_B2 LB_B2 VDDA VSSA cicar_capsw
+xsb2  bpb2p bpb2n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_B2 HB_B2 L_B2 LB_B2 VDDA VSSA cicar_capsw units=1
 xcb2p1 XP  bpb2p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcb2n1 XN  bpb2n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xsb3  bpb3p bpb3n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_B3 HB_B3 L_B3 LB_B3 VDDA VSSA cicar_capsw
+xsb3  bpb3p bpb3n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_B3 HB_B3 L_B3 LB_B3 VDDA VSSA cicar_capsw units=1
 xcb3p1 XP  bpb3p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcb3n1 XN  bpb3n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * group c
-xsc1  bpc1p bpc1n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_C1 HB_C1 L_C1 LB_C1 VDDA VSSA cicar_capsw
+xsc1  bpc1p bpc1n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_C1 HB_C1 L_C1 LB_C1 VDDA VSSA cicar_capsw units=4
 xcc1p1 YP  bpc1p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc1p2 YP  bpc1p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc1p3 YP  bpc1p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -82,7 +82,7 @@ xcc1n1 YN  bpc1n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc1n2 YN  bpc1n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc1n3 YN  bpc1n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc1n4 YN  bpc1n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xsc2  bpc2p bpc2n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_C2 HB_C2 L_C2 LB_C2 VDDA VSSA cicar_capsw
+xsc2  bpc2p bpc2n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_C2 HB_C2 L_C2 LB_C2 VDDA VSSA cicar_capsw units=4
 xcc2p1 YP  bpc2p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc2p2 YP  bpc2p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc2p3 YP  bpc2p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -91,7 +91,7 @@ xcc2n1 YN  bpc2n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc2n2 YN  bpc2n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc2n3 YN  bpc2n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc2n4 YN  bpc2n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xsc3  bpc3p bpc3n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_C3 HB_C3 L_C3 LB_C3 VDDA VSSA cicar_capsw
+xsc3  bpc3p bpc3n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_C3 HB_C3 L_C3 LB_C3 VDDA VSSA cicar_capsw units=4
 xcc3p1 YP  bpc3p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc3p2 YP  bpc3p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc3p3 YP  bpc3p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -102,18 +102,18 @@ xcc3n3 YN  bpc3n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcc3n4 YN  bpc3n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * group d
-xsd1  bpd1p bpd1n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_D1 HB_D1 L_D1 LB_D1 VDDA VSSA cicar_capsw
+xsd1  bpd1p bpd1n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_D1 HB_D1 L_D1 LB_D1 VDDA VSSA cicar_capsw units=1
 xcd1p1 YP  bpd1p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcd1n1 YN  bpd1n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xsd2  bpd2p bpd2n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_D2 HB_D2 L_D2 LB_D2 VDDA VSSA cicar_capsw
+xsd2  bpd2p bpd2n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_D2 HB_D2 L_D2 LB_D2 VDDA VSSA cicar_capsw units=1
 xcd2p1 YP  bpd2p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcd2n1 YN  bpd2n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xsd3  bpd3p bpd3n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_D3 HB_D3 L_D3 LB_D3 VDDA VSSA cicar_capsw
+xsd3  bpd3p bpd3n VINP VINN VREFP VREFN SAMPLE SAMPLEB H_D3 HB_D3 L_D3 LB_D3 VDDA VSSA cicar_capsw units=1
 xcd3p1 YP  bpd3p  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcd3n1 YN  bpd3n  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * dummy unit, parked low after sampling
-xsm  bpmp bpmn VINP VINN VREFP VREFN SAMPLE SAMPLEB H_M HB_M L_M LB_M VDDA VSSA cicar_capsw
+xsm  bpmp bpmn VINP VINN VREFP VREFN SAMPLE SAMPLEB H_M HB_M L_M LB_M VDDA VSSA cicar_capsw units=1
 xcmp1 YP  bpmp  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcmn1 YN  bpmn  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 

@@ -68,7 +68,8 @@ CAL_EN      input     background calibration on when high
 DOUT[7:0]   output    offset-binary code
 DVALID      output    one-cycle strobe for each valid code
 READY       output    high once the bias is up and, after a reset or a dropped
-                      correction, 128 calibration decisions have run
+                      correction, 40 calibration decisions have run (1.8 us
+                      from EN)
 =========== ========= ==========================================================
 
 3. Operating conditions
@@ -224,17 +225,28 @@ outputs static, so a running CLK moves no VDDA node. The integrators keep the
 correction through the power-down.
 
 When EN rises, BIAS_EN rises on the first clock edge that sees it, and that
-edge starts the first frame. Codes are within one code of the input well
-before the bias-good count of 64 periods (512 ns) ends. Packets wait for that
-count, so the held correction does not walk while the preamplifier gain is
-still low, and READY and DVALID rise after it.
+edge starts the first frame. The bias reaches 5 percent of its current in at
+most 85 ns (section 4), and the bias-good count of 16 periods (128 ns) covers
+that with margin. Packets wait for the count, so the held correction does not
+walk while the preamplifier gain is still low, and READY and DVALID rise
+after it. The first DVALID comes 0.18 us after EN.
 
 The correction is trusted only through a power-down that the control has
-counted. After 12,500 periods (100 us) with EN low the correction is dropped,
-and the next wake resets the integrators and waits for 128 calibration
-decisions before READY. The control cannot count while CLK is stopped, so a
-host that stops CLK while EN is low must assert RST_N before it raises EN
-again, unless the stop lasted less than 100 us. RST_N parks every output at
+counted. After 12,500 periods (100 us) with EN low the correction is
+dropped, which is the power-down that the drift row covers (section 7). The
+control cannot count while CLK is stopped, so a host that stops CLK while EN
+is low must assert RST_N before it raises EN again, unless the stop lasted
+less than 100 us.
+
+After RST_N or a dropped correction the integrators start from zero. The
+first 32 calibration decisions are coarse: each charges and dumps its
+packet twice in its frame, so it moves the correction by about two steps.
+Eight single-packet decisions follow, and READY rises after these 40
+decisions, 1.81 us after EN in the worst case of the control's testbench
+(Icarus Verilog, ``make test``). The coarse dump at R3 moves the comparator
+thresholds by one step while a conversion runs, so the codes of those frames
+can be one code off. They come before READY and are never marked by
+DVALID. RST_N parks every output at
 once, also with CLK stopped, and the next wake then runs as after any reset.
 RST_N must be held low from power-up until VDDA and VDDD are in range.
 
@@ -287,7 +299,9 @@ VREFP or VREFN while the frame converts, and the packet is shared with the
 integrator is differential, with mirrored packets, and drives a degenerated
 auxiliary pair in the preamplifier. A fire that leaves the cal latch clear
 moves no charge. RST_N shorts both integrator capacitors to VCM, which is
-zero correction, and READY then waits for 128 decisions (5.1 us at 25 MS/s).
+zero correction. The first 32 decisions after that are coarse, with the
+packet charged from R2 to F2 and dumped from R3 to F3 as well, and READY
+rises after 40 decisions (section 6).
 Each decision moves the correction by about 0.5 mV at the input, less as the
 integrator nears the packet references, so the loop settles to within one
 step of the offset and then dithers about it.

@@ -342,6 +342,31 @@ the slow corner and 1.273 ns at the fast one, with hold slack 0.123 ns at
 the fast corner (`flow/run.sh`, 5 percent derate). The thinnest path is
 PDMP, read back by the calibration count at the next rising edge.
 
+3.6 Wake-up read without DVALID
+-------------------------------
+
+The burst testbench read DOUT 52 ns after every sampling edge from EN on,
+whether or not DVALID was high, and its run ended 0.34 us after EN while the
+first DVALID came about 0.55 us after EN, after the bias-good count of 64
+periods. The wake-up figure (0.08 to 0.12 us) was therefore read from codes
+that the control never marks valid. The count is now 16 periods (128 ns),
+which still covers the 85 ns bias start-up at ss, the testbench reads DOUT
+in the middle of each DVALID strobe, and wake_us runs from EN to the first
+DVALID after which every code is within one code. The burst run at tt
+(`signoff sim signoff/cicar.toml burst --corner tt`, 8 cores) gave
+0.1826 us, six strobes and a held correction moved by 0.10 mV
+(integrator) across the power-down and the wake, in 920 s of simulation
+against about 1,600 s for the old, longer run.
+
+3.7 READY 5.1 us after a reset
+------------------------------
+
+After RST_N, or a power-down longer than the hold, READY waited for 128
+single-packet decisions, 5.1 us. The first 32 decisions after an integrator
+reset are now coarse, with the packet charged and dumped twice in the frame,
+and READY rises after 40 decisions, 1.81 us after EN at worst in the
+control's testbench.
+
 4. Slice
 ========
 

@@ -313,11 +313,12 @@ copy. The table gives the figure each one read in the clean-clone run of
 
 The converter that signed off at its three corners was read again as an
 analog design and as a verification plan, with short block runs and a
-residue run at crossed corners. The table below gives the finding that has
-been worked so far. Its figures come from the clean-clone run of
-``.ci/run`` started on 2026-12-21 at 05:30 (commit 930396a), with the slices
+residue run at crossed corners. The table below gives the findings that
+have been worked so far. The figures of F1 come from the clean-clone run of
+``.ci/run`` started on 2026-12-21 at 05:30 (commit 930396a), and those of F3
+and V6 from the clean-clone run named in the README, with the slices
 extracted and the other blocks from their schematics. The other findings of
-that review (F2, F3 and V1 to V6) are not worked yet.
+that review (F2 and V1 to V5) are not worked yet.
 
 .. list-table:: Findings on the built converter
    :header-rows: 1
@@ -346,6 +347,31 @@ that review (F2, F3 and V1 to V6) are not worked yet.
      - crossings: every extreme code exact, residue 0.0118 and 0.0039 LSB,
        plates 0.134 to 1.748 V; locked corners: plates 0.106 to 1.711 V,
        residue at most 0.0135 LSB, oxide ratio at most 1.065
+   * - F3
+     - About a quarter of the active power drove the sampling chain, and
+       seven of the 13 capacitor positions of each C-net are one unit but
+       used input switches sized for four.
+     - moderate
+     - Each input switch sized to its capacitor (a quarter for the 1 Cu
+       positions), the SAMPLE and SAMPLEB drivers resized for the smaller
+       load, and every block of the core on its own VDDA branch, so the
+       sine testbench prints power by block.
+     - sine (power_mw and power by block at tt), settle at every corner
+     - FIGURE_F3
+   * - V6
+     - The wake-up figure was read from codes that the control never marks
+       valid, and the burst run ended before the first DVALID after the
+       wake.
+     - moderate
+     - The bias-good count is 16 periods (128 ns) instead of 64, the burst
+       testbench reads DOUT at each DVALID strobe and reads wake_us from EN
+       to the first DVALID after which every code is within one code, and
+       prints the strobe count and the change of the held correction.
+       After a reset or a dropped correction, 32 coarse decisions of two
+       packets and 8 fine ones bring READY 1.81 us after EN.
+     - burst (wakeup and wakeup_stretch rows), logic (ready_after_reset and
+       ready_after_drop rows), calreach at every corner
+     - FIGURE_V6
 
 7. Review of the plan revised after section 6
 =============================================

@@ -33,4 +33,4 @@ plots: $(RECORDS_DIR)/tt/linearity.log $(RECORDS_DIR)/tt/convergence.log $(RECOR
 	PYTHONPATH=python $(PYTHON) -m cicar.plots sine $(RECORDS_DIR)/tt/spectrum/spec/spectrum/tt/spectrum_codes.txt \
 	    doc/model_spectrum.png --cycles 821 --title "8192 conversions, fin = 821/8192 fs, tt (model)"
 	PYTHONPATH=python $(PYTHON) -m cicar.plots wake $(RECORDS_DIR)/burst/spec/burst/tt/burst.txt doc/wake_up.png \
-	    --enable 1000e-9 --title "Wake-up with a held correction, tt (transistors)"
+	    --enable 600e-9 --title "Wake-up with a held correction, tt (transistors)"

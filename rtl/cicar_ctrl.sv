@@ -4,7 +4,12 @@
 
 `timescale 1ns / 1ps
 
-module cicar_ctrl (
+module cicar_ctrl #(
+  parameter int BIAS_CYCLES      = 16,
+  parameter int COARSE_DECISIONS = 32,
+  parameter int READY_DECISIONS  = 40,
+  parameter int HOLD_CYCLES      = 12500
+) (
   input  logic       CLK,
   input  logic       EN,
   input  logic       RST_N,
@@ -27,9 +32,9 @@ module cicar_ctrl (
   output logic       READY
 );
 
-  localparam logic [6:0]  BIAS_CYCLES   = 7'd64;
-  localparam logic [7:0]  CAL_DECISIONS = 8'd128;
-  localparam logic [13:0] HOLD_CYCLES   = 14'd12500;
+  localparam int BIAS_BITS = $clog2(BIAS_CYCLES + 1);
+  localparam int CAL_BITS  = $clog2(READY_DECISIONS + 1);
+  localparam int HOLD_BITS = $clog2(HOLD_CYCLES + 1);
 
   localparam logic [1:0] OFF  = 2'd0;
   localparam logic [1:0] RUN  = 2'd1;
@@ -85,11 +90,11 @@ module cicar_ctrl (
   // --------------------------------------------------------------------
   // Bias-good, power-down and calibration counts
   // --------------------------------------------------------------------
-  logic [6:0]  bias_count;
-  logic        bias_good;
-  logic [13:0] off_count;
-  logic [7:0]  cal_count;
-  logic        stale;
+  logic [BIAS_BITS-1:0] bias_count;
+  logic                 bias_good;
+  logic [HOLD_BITS-1:0] off_count;
+  logic [CAL_BITS-1:0]  cal_count;
+  logic                 stale;
 
   always_ff @(posedge CLK or negedge rst_n)
     if (!rst_n) begin
@@ -99,29 +104,30 @@ module cicar_ctrl (
       bias_count <= '0;
       bias_good  <= 1'b0;
     end else if (!bias_good) begin
-      bias_count <= bias_count + 7'd1;
-      bias_good  <= (bias_count == BIAS_CYCLES - 7'd1);
+      bias_count <= bias_count + 1'b1;
+      bias_good  <= (bias_count == BIAS_BITS'(BIAS_CYCLES - 1));
     end
 
   always_ff @(posedge CLK or negedge rst_n)
-    if (!rst_n)                        off_count <= '0;
-    else if (en_sync)                  off_count <= '0;
-    else if (off_count != HOLD_CYCLES) off_count <= off_count + 14'd1;
+    if (!rst_n)                                     off_count <= '0;
+    else if (en_sync)                               off_count <= '0;
+    else if (off_count != HOLD_BITS'(HOLD_CYCLES))  off_count <= off_count + 1'b1;
 
   // A held correction is dropped after a long power-down. PDMP is high
-  // from F0 to R1, so each rising edge that sees it ends one decision.
+  // from F0 to R1, so each rising edge that sees it ends one decision. The
+  // extra dump of a coarse frame falls at F3 and is not counted.
   always_ff @(posedge CLK or negedge rst_n)
     if (!rst_n) begin
       stale     <= 1'b1;
       cal_count <= '0;
-    end else if (!en_sync && off_count == HOLD_CYCLES - 14'd1) begin
+    end else if (!en_sync && off_count == HOLD_BITS'(HOLD_CYCLES - 1)) begin
       stale     <= 1'b1;
       cal_count <= '0;
     end else if (stale && bias_good && !cal_sync) begin
       stale     <= 1'b0;
     end else if (stale && PDMP) begin
-      stale     <= (cal_count != CAL_DECISIONS - 8'd1);
-      cal_count <= cal_count + 8'd1;
+      stale     <= (cal_count != CAL_BITS'(READY_DECISIONS - 1));
+      cal_count <= cal_count + 1'b1;
     end
 
   // --------------------------------------------------------------------
@@ -138,7 +144,6 @@ module cicar_ctrl (
       RSTI    <= 1'b1;
       READY   <= 1'b0;
       SP      <= 1'b0;
-      PCHG    <= 1'b0;
       charged <= 1'b0;
     end else begin
       BIAS_EN <= (mode_next != OFF);
@@ -146,7 +151,6 @@ module cicar_ctrl (
       RSTI    <= (mode_next == OFF) ? (RSTI && stale) : (stale && !bias_good);
       READY   <= (mode == RUN) && en_sync && bias_good && !stale;
       SP      <= (mode_next == RUN) && phase_next[0];
-      PCHG    <= (mode_next == RUN) && fire_q && |phase_next[4:2];
       charged <= (mode_next == RUN) && phase_next[0] && PCHG;
     end
 
@@ -159,12 +163,17 @@ module cicar_ctrl (
   // DVALID also needs en_meta, which is EN as sampled at R0, so a code
   // whose last group was decided after EN fell is never marked valid.
   // en_meta has half a period to settle before F0.
-  logic       run_on, fire_now, fire_d;
+  // A fire is coarse while fewer than COARSE_DECISIONS fires have been
+  // made since the integrators were reset: the dump of the previous fire
+  // is still in flight at F0, so charged adds it to the count.
+  logic       run_on, fire_now, fire_d, coarse_now, coarse_q, coarse_d;
   logic [1:0] n_a, n_b, n_c, n_d;
 
-  assign run_on   = (mode == RUN) && en_sync;
-  assign fire_now = run_on && phase[0] && cal_sync && bias_good && !RSTI;
-  assign fire_d   = phase[0] ? fire_now : (fire_q && (mode == RUN));
+  assign run_on     = (mode == RUN) && en_sync;
+  assign fire_now   = run_on && phase[0] && cal_sync && bias_good && !RSTI;
+  assign fire_d     = phase[0] ? fire_now : (fire_q && (mode == RUN));
+  assign coarse_now = stale && (32'(cal_count) + 32'(charged) < COARSE_DECISIONS);
+  assign coarse_d   = phase[0] ? (fire_now && coarse_now) : (coarse_q && (mode == RUN));
 
   assign n_a = {1'b0, Q_A1} + {1'b0, Q_A2} + {1'b0, Q_A3};
   assign n_b = {1'b0, Q_B1} + {1'b0, Q_B2} + {1'b0, Q_B3};
@@ -173,25 +182,27 @@ module cicar_ctrl (
 
   always_ff @(negedge CLK or negedge rst_n)
     if (!rst_n) begin
-      LEN     <= 1'b0;
-      SEL_A   <= 1'b0;
-      SEL_B   <= 1'b0;
-      SEL_C   <= 1'b0;
-      SEL_D   <= 1'b0;
-      SEL_CAL <= 1'b0;
-      SQ      <= 1'b0;
-      fire_q  <= 1'b0;
-      DVALID  <= 1'b0;
+      LEN      <= 1'b0;
+      SEL_A    <= 1'b0;
+      SEL_B    <= 1'b0;
+      SEL_C    <= 1'b0;
+      SEL_D    <= 1'b0;
+      SEL_CAL  <= 1'b0;
+      SQ       <= 1'b0;
+      fire_q   <= 1'b0;
+      coarse_q <= 1'b0;
+      DVALID   <= 1'b0;
     end else begin
-      LEN     <= run_on;
-      SEL_CAL <= fire_now;
-      SEL_A   <= run_on && phase[1];
-      SEL_B   <= run_on && phase[2];
-      SEL_C   <= run_on && phase[3];
-      SEL_D   <= run_on && phase[4];
-      SQ      <= (mode == RUN) && phase[0];
-      fire_q  <= fire_d;
-      DVALID  <= (mode == RUN) && phase[0] && conv_live && en_meta && en_sync && READY;
+      LEN      <= run_on;
+      SEL_CAL  <= fire_now;
+      SEL_A    <= run_on && phase[1];
+      SEL_B    <= run_on && phase[2];
+      SEL_C    <= run_on && phase[3];
+      SEL_D    <= run_on && phase[4];
+      SQ       <= (mode == RUN) && phase[0];
+      fire_q   <= fire_d;
+      coarse_q <= coarse_d;
+      DVALID   <= (mode == RUN) && phase[0] && conv_live && en_meta && en_sync && READY;
     end
 
   // Every finished conversion updates DOUT, also before READY
@@ -223,9 +234,18 @@ module cicar_ctrl (
     .fall_value(!fire_d),
     .q(CLRC));
 
+  // A fine frame charges its packet from R2 to R0. A coarse frame charges
+  // it twice, R2 to F2 and R4 to R0, and dumps it from R3 to F3 as well, so
+  // every charge and dump is half a period clear of the next.
+  cicar_ddr pchg_reg (
+    .clk(CLK), .rst_n(rst_n),
+    .rise_value(run_next && fire_q && (phase_next[2] || phase_next[4] || (phase_next[3] && !coarse_q))),
+    .fall_value(run_now && fire_q && (phase[4] || (!coarse_q && |phase[3:2]))),
+    .q(PCHG));
+
   cicar_ddr pdmp_reg (
     .clk(CLK), .rst_n(rst_n),
-    .rise_value(1'b0),
+    .rise_value(run_next && fire_q && coarse_q && phase_next[3]),
     .fall_value(run_on && phase[0] && charged),
     .q(PDMP));
 

@@ -5,7 +5,17 @@ from pathlib import Path
 
 import pytest
 
-from cicar.calibration import PERIOD, fire_time, main, ramp_schedule, ramp_trip, waveforms
+from cicar.calibration import (
+    PERIOD,
+    clear_time,
+    deck,
+    fire_time,
+    main,
+    ramp_schedule,
+    ramp_trip,
+    stream,
+    waveforms,
+)
 from cicar.trip import TripError, both_set_count
 
 CASES = Path(__file__).parent / "cases"
@@ -146,3 +156,96 @@ def test_missing_environment_fails(monkeypatch, capsys):
     assert main([]) == 1
     assert main(["--closed-loop"]) == 1
     assert "is not set" in capsys.readouterr().err
+
+
+# ---- coarse decisions --------------------------------------------------
+
+def test_coarse_fire_times():
+    # CAL_START is 72 ns; each of the 32 coarse decisions takes 32 ns
+    assert fire_time(31, 32) == pytest.approx(72e-9 + 62 * 16e-9)
+    assert fire_time(32, 32) == pytest.approx(1096e-9)
+    assert fire_time(33, 32) == pytest.approx(1112e-9)
+    assert fire_time(33) == pytest.approx(600e-9)
+    assert fire_time(-2, 32) == pytest.approx(40e-9)
+    assert fire_time(-1, 32) == pytest.approx(56e-9)
+
+
+def test_coarse_clear_times():
+    assert clear_time(0, 32) == pytest.approx(72e-9 + 24.2e-9)
+    assert clear_time(31, 32) == pytest.approx(1064e-9 + 24.2e-9)
+    assert clear_time(32, 32) == pytest.approx(1096e-9 + 8.2e-9)
+    assert clear_time(0) == pytest.approx(72e-9 + 8.2e-9)
+
+
+def test_negative_coarse_fails():
+    with pytest.raises(ValueError, match="coarse"):
+        fire_time(3, -1)
+
+
+def source(text, name):
+    return next(line for line in text.splitlines() if line.startswith(name + " "))
+
+
+def rising_edges(line):
+    """Times at which a PWL source steps from 0 to {vdd}."""
+    fields = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    points = list(zip(fields[0::2], fields[1::2]))
+    return [float(points[index - 1][0]) for index in range(1, len(points))
+            if points[index - 1][1] == "0" and points[index][1] == "{vdd}"]
+
+
+def coarse_deck(fires=40, coarse=32):
+    schedule = ramp_schedule(fires + 1, [(21, -10e-3, 10e-3)])
+    stop = fire_time(schedule[-1][1], coarse) + PERIOD
+    return deck("* coarse", [], [("f", 0.02)], fires, {"f": schedule}, ["v(q1f)"],
+                "coarse.dat", stop, coarse)
+
+
+def test_coarse_deck_clock_and_clear():
+    text = coarse_deck()
+    fires = rising_edges(source(text, "VCLK"))
+    clears = rising_edges(source(text, "VCLR"))
+    assert fires[:4] == pytest.approx([40e-9, 56e-9, 72e-9, 104e-9])
+    # warm-up 2, coarse 32, fine 8, one idle fire and a ramp of 21
+    assert len(fires) == 2 + 32 + 8 + 1 + 21
+    assert fires[2 + 31] == pytest.approx(1064e-9)
+    assert fires[2 + 32] == pytest.approx(1096e-9)
+    assert fires[2 + 33] == pytest.approx(1112e-9)
+    assert clears[2] == pytest.approx(96.2e-9)
+    assert clears[2 + 32] == pytest.approx(1104.2e-9)
+
+
+def test_coarse_deck_packet_pulses():
+    text = coarse_deck()
+    for name in ("VPCH", "VPDM"):
+        fields = source(text, name).rstrip(")").split()
+        assert fields[-1] == "72"
+        assert float(fields[-2]) == pytest.approx(PERIOD)
+    assert "{vdd} 1.2239e-06 {vdd}" in source(text, "VSCA")
+
+
+def test_fine_deck_keeps_free_running_clock():
+    text = coarse_deck(128, 0)
+    assert source(text, "VCLK") == "VCLK clk 0 PULSE(0 {vdd} 4e-08 100p 100p 3.9n 1.6e-08)"
+    assert source(text, "VCLR") == "VCLR cclk 0 PULSE(0 {vdd} 4.82e-08 100p 100p 3.3n 1.6e-08)"
+    assert source(text, "VPCH").endswith(" 128)")
+
+
+def test_coarse_beyond_decisions_fails():
+    with pytest.raises(ValueError, match="41 coarse decisions out of range for 40"):
+        coarse_deck(40, 41)
+
+
+def test_stream_reads_coarse_decisions():
+    expected = [1, 1, -1, 1, -1, -1]
+    times = [index * 0.1e-9 for index in range(int(fire_time(6, 3) / 0.1e-9))]
+    high, low = [], []
+    for time in times:
+        level = [0.0, 0.0]
+        for index, decision in enumerate(expected):
+            if fire_time(index, 3) + 0.5e-9 <= time < clear_time(index, 3):
+                level = [VDD, 0.0] if decision > 0 else [0.0, VDD]
+        high.append(level[0])
+        low.append(level[1])
+    assert stream(times, high, low, 0, 6, VDD / 2, 3) == expected
+    assert stream(times, high, low, 0, 6, VDD / 2) != expected

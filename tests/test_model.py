@@ -220,3 +220,53 @@ def test_noise_spreads_a_near_tie():
     comparator = Comparator(ideal_slice(noise=1e-3), np.random.default_rng(3))
     decisions = [comparator.decide(0.0) for _ in range(2000)]
     assert 0.45 < decisions.count(1) / len(decisions) < 0.55
+
+
+# ---- coarse decisions --------------------------------------------------
+
+def geometric_slice(offset=0.0):
+    """Integrator with a sharing ratio of exactly 0.01 and a 0.8 V packet, aux gain 0.15."""
+    steps = [0.8 * (1 - 0.99 ** count) for count in (1, 2, 3)]
+    return SliceParameters(offset, 0.0, steps, [(-0.8, -0.12), (0.0, 0.0), (0.8, 0.12)], 0.0)
+
+
+def test_coarse_decision_moves_two_packets():
+    result = calibrate(geometric_slice(), 1, forced_v=0.02, coarse=1)
+    # 0.8 V (1 - 0.99^2) on the integrator, times 0.15
+    assert result.offset_v == pytest.approx(0.15 * 0.8 * 0.0199 - 0.02, rel=1e-9)
+    fine = calibrate(geometric_slice(), 1, forced_v=0.02)
+    assert fine.offset_v == pytest.approx(0.15 * 0.8 * 0.01 - 0.02, rel=1e-9)
+
+
+def test_coarse_decisions_come_first():
+    # coarse D1 leaves a 2.388 mV trip, above the 2 mV input, so the fine one is D0
+    result = calibrate(geometric_slice(), 2, forced_v=2e-3, coarse=1)
+    assert result.decisions == [1, -1]
+    integrator = 0.8 * 0.0199
+    integrator += 0.01 * (-0.8 - integrator)
+    assert result.offset_v == pytest.approx(0.15 * integrator - 2e-3, rel=1e-9)
+    assert result.first_alternation == 2
+    assert result.trace[0] == pytest.approx(0.15 * 0.8 * 0.0199 - 2e-3, rel=1e-9)
+
+
+def test_no_coarse_keeps_the_fine_loop():
+    old = calibrate(ideal_slice(offset=5e-3), 128)
+    new = calibrate(ideal_slice(offset=5e-3), 128, coarse=0)
+    assert new.decisions == old.decisions
+    assert new.offset_v == old.offset_v
+    assert len(new.trace) == 128
+
+
+def test_coarse_reaches_20mv_sooner():
+    fine = calibrate(ideal_slice(), 40, forced_v=0.02)
+    coarse = calibrate(ideal_slice(), 40, forced_v=0.02, coarse=32)
+    assert coarse.first_alternation < fine.first_alternation
+    assert 8 <= coarse.first_alternation <= 12
+    assert abs(coarse.offset_v) < 1.2e-3
+
+
+def test_coarse_out_of_range_fails():
+    with pytest.raises(ModelError, match="coarse"):
+        calibrate(ideal_slice(), 10, coarse=-1)
+    with pytest.raises(ModelError, match="11 coarse decisions out of range for 10"):
+        calibrate(ideal_slice(), 10, coarse=11)

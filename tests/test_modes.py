@@ -143,6 +143,18 @@ def test_settled_flag_sees_a_late_step():
     assert list(settled) == [True, True, False]
 
 
+def test_first_dvalid_after_enable():
+    data = converter([100, 47, 172], [centre(100), centre(47), centre(170)])
+    # strobes rise at 44, 84 and 124 ns
+    first_s, code = modes.first_dvalid(data, 0.9, 50e-9, 1.0)
+    assert first_s == pytest.approx(34e-9, abs=0.2e-9)
+    assert code == 47
+    with pytest.raises(WaveformError):
+        modes.first_dvalid(data, 0.9, 130e-9, 1.0)
+    with pytest.raises(WaveformError):
+        modes.first_dvalid(data, 0.9, 50e-9, 80e-9)
+
+
 def test_dvalid_errors_against_own_input():
     data = converter([100, 47, 172], [centre(100), centre(47), centre(170)])
     errors, centres = modes.dvalid_errors(data, 0.9)

@@ -175,7 +175,9 @@ def test_extreme_codes_picked_in_order(tmp_path, capsys):
     assert post.main(["dc_extremes", "--folder", str(tmp_path), "--after", "160e-9"]) == 0
     printed = capsys.readouterr().out
     read_codes = [line for line in printed.splitlines() if line.startswith("level ")]
-    assert read_codes == [f"level {level:3d}: code {level:3d}" for level in levels]
+    assert [line.split(",")[0] for line in read_codes] == [f"level {level:3d}: code {level:3d}"
+                                                           for level in levels]
+    assert all(line.endswith("error +0") for line in read_codes)
     assert figures(printed) == pytest.approx({"code_error_max": 0, "latch_strays": 0, "overlaps": 0,
                                               "plate_low_v": 0.4, "plate_high_v": 1.45})
 

@@ -6,15 +6,17 @@
 Each mismatch sample runs the block runs of cicar.blockruns (the extracted
 slice, the schematic preamp and the comparator, all with the sample's
 draw), and the model calibrates that slice for 128 decisions from a
-mid-rail integrator reset. The figure is the model's offset left after the
-last decision.
+mid-rail integrator reset, the first 32 of them coarse as in the converter.
+The figure is the model's offset left after the last decision.
 
-With ``--closed-loop`` the transistor slice calibrates for 128 decisions
-itself instead. Calibration is then frozen and the trip point is searched
-in the same deck, first over +-10 mV in 1 mV steps and then over +-2.5 mV
-in 0.25 mV steps, each time rising and falling. A trip beyond the fine
-window keeps its coarse value. The figure is the worse of the two
-directions.
+With ``--closed-loop`` the transistor slice runs the same 128 decisions
+itself instead. A coarse decision takes two periods here, because its
+packet is charged and dumped twice while the cal latch holds the decision
+from its fire to its clear. Calibration is then frozen and the trip point
+is searched in the same deck, first over +-10 mV in 1 mV steps and then
+over +-2.5 mV in 0.25 mV steps, each time rising and falling. A trip
+beyond the fine window keeps its coarse value. The figure is the worse of
+the two directions.
 """
 
 import os
@@ -46,6 +48,8 @@ CHARGE_WIDTH = 3.5e-9
 CLEAR_START = 8.2e-9      # cal and step latch clear after the fire
 DUMP_START = 12.2e-9      # packet dump after the fire, 4 ns after the charge
 CAL_FIRES = 128
+COARSE_DECISIONS = 32     # two packets a decision after an integrator reset
+READY_DECISIONS = 40      # READY after the coarse ones and 8 fine
 COARSE_FIRES = 21         # fires of one coarse ramp, 1 mV apart
 COARSE_SPAN = 10e-3       # coarse window, each side of zero
 FINE_FIRES = 21           # fires of one fine ramp, 0.25 mV apart
@@ -59,9 +63,25 @@ FIXTURE_LEAVES = ["cicar_topsw", "cicar_topdrv", "cicar_inv", "cicar_buf"]
 KIT_CELLS = ["clkbuf_4", "and2_1", "and2b_1", "or2b_1", "buf_1", "buf_8"]
 
 
-def fire_time(index):
-    """LATCH edge of calibration decision index (0 is the first)."""
-    return CAL_START + index * PERIOD
+def check_coarse(coarse, decisions=None):
+    if coarse < 0 or decisions is not None and coarse > decisions:
+        raise ValueError(f"{coarse} coarse decisions out of range"
+                         + ("" if decisions is None else f" for {decisions} decisions"))
+
+
+def fire_time(index, coarse=0):
+    """LATCH edge of calibration decision index (0 is the first).
+
+    Each of the first coarse decisions takes two periods. Negative indices
+    are the warm-up fires, one period apart.
+    """
+    check_coarse(coarse)
+    return CAL_START + (index + min(max(index, 0), coarse)) * PERIOD
+
+
+def clear_time(index, coarse=0):
+    """Start of the cal latch clear that ends decision index."""
+    return fire_time(index + 1, coarse) - PERIOD + CLEAR_START
 
 
 # ----------------------------------------------------------------------
@@ -98,26 +118,57 @@ def ramp_schedule(first, ramps):
     return schedule
 
 
-def bottom_plates(name, schedule):
+def pulse_train(starts, width):
+    """PWL points of pulses with 100 ps edges, one from each start."""
+    points = [(0, 0)]
+    for start in starts:
+        points += [(start, 0), (start + 0.1e-9, "{vdd}"), (start + 0.1e-9 + width, "{vdd}"),
+                   (start + 0.2e-9 + width, 0)]
+    return points
+
+
+def clock_sources(coarse, stop):
+    """CLK and the clear, free-running at one period except over the coarse decisions."""
+    if not coarse:
+        return [
+            f"VCLK clk 0 PULSE(0 {{vdd}} {FIRST_EDGE:.6g} 100p 100p 3.9n {PERIOD:.6g})",
+            f"VCLR cclk 0 PULSE(0 {{vdd}} {FIRST_EDGE + CLEAR_START:.6g} 100p 100p 3.3n {PERIOD:.6g})",
+        ]
+    fires, clears = [], []
+    index = round((FIRST_EDGE - CAL_START) / PERIOD)
+    while fire_time(index, coarse) < stop:
+        fires.append(fire_time(index, coarse))
+        clears.append(clear_time(index, coarse))
+        index += 1
+    return [
+        f"* the first {coarse} decisions are coarse: CLK and the clear run at twice the",
+        "* period while the packet phases keep theirs, so each packet moves twice",
+        "VCLK clk 0 " + pwl(pulse_train(fires, 3.9e-9)),
+        "VCLR cclk 0 " + pwl(pulse_train(clears, 3.3e-9)),
+    ]
+
+
+def bottom_plates(name, schedule, coarse=0):
     """Differential bottom-plate sources of one slice for its ramps."""
     half = 0.5 / COUPLING
     if not schedule:
         return [f"VBP{name} bpp{name} 0 {{vcm}}", f"VBN{name} bpn{name} 0 {{vcm}}"]
-    points = [(0, 0.0), (fire_time(schedule[0][0]) - 1.6e-9, 0.0)]
+    points = [(0, 0.0), (fire_time(schedule[0][0], coarse) - 1.6e-9, 0.0)]
     for start, end, low, high in schedule:
-        points += [(fire_time(start) - 1.5e-9, low), (fire_time(end), high)]
+        points += [(fire_time(start, coarse) - 1.5e-9, low), (fire_time(end, coarse), high)]
     positive = [(time, f"{{vcm+{half * value:.6g}}}") for time, value in points]
     negative = [(time, f"{{vcm-{half * value:.6g}}}") for time, value in points]
     return [f"VBP{name} bpp{name} 0 " + pwl(positive), f"VBN{name} bpn{name} 0 " + pwl(negative)]
 
 
-def deck(title, include_lines, slices, fires, ramps, save, data_file, stop):
+def deck(title, include_lines, slices, fires, ramps, save, data_file, stop, coarse=0):
     """One calibration deck.
 
     slices: (name, series offset) pairs; fires: calibration decisions from
-    reset; ramps: per slice, the schedule of its trip ramps (empty keeps the
-    top plates shorted).
+    reset, the first coarse of them coarse; ramps: per slice, the schedule
+    of its trip ramps (empty keeps the top plates shorted).
     """
+    check_coarse(coarse, fires)
     lines = [title] + include_lines + [
         "",
         "* supplies and references",
@@ -139,18 +190,17 @@ def deck(title, include_lines, slices, fires, ramps, save, data_file, stop):
         "CVBN vbn 0 30f",
         "",
         "* clock and phases",
-        f"VCLK clk 0 PULSE(0 {{vdd}} {FIRST_EDGE:.6g} 100p 100p 3.9n {PERIOD:.6g})",
-        f"VCLR cclk 0 PULSE(0 {{vdd}} {FIRST_EDGE + CLEAR_START:.6g} 100p 100p 3.3n {PERIOD:.6g})",
-    ]
-    freeze = fire_time(fires - 1) + PERIOD - 0.1e-9
+    ] + clock_sources(coarse, stop)
+    freeze = fire_time(fires, coarse) - 0.1e-9
+    packets = fires + coarse
     lines += [
         "* packet phases start with the first decision, so nothing is dumped in reset.",
         "* As in the converter, the packet charges after the decision and is dumped",
         "* 4 ns after its charge ends, once the slow packet switch gates have opened.",
         f"VPCH pclk 0 PULSE(0 {{vdd}} {CAL_START + CHARGE_START:.6g} 100p 100p"
-        f" {CHARGE_WIDTH:.6g} {PERIOD:.6g} {fires})",
+        f" {CHARGE_WIDTH:.6g} {PERIOD:.6g} {packets})",
         f"VPDM dclk 0 PULSE(0 {{vdd}} {CAL_START + DUMP_START:.6g} 100p 100p 3.3n"
-        f" {PERIOD:.6g} {fires})",
+        f" {PERIOD:.6g} {packets})",
         "* integrator reset over two warm-up fires, released before the first dump",
         "VRST rstp 0 " + pwl([(0, "{vdd}"), (fire_time(0) + 2e-9, "{vdd}"),
                               (fire_time(0) + 2.1e-9, 0)]),
@@ -161,7 +211,7 @@ def deck(title, include_lines, slices, fires, ramps, save, data_file, stop):
     ]
     starts = [schedule[0][0] for schedule in ramps.values() if schedule]
     if starts:
-        start = fire_time(min(starts))
+        start = fire_time(min(starts), coarse)
         lines += [
             "* latch A listens and the top plates stay open from the first ramp on",
             "VSLA sela 0 " + pwl([(0, 0), (start - 3e-9, 0), (start - 2.9e-9, "{vdd}")]),
@@ -171,7 +221,7 @@ def deck(title, include_lines, slices, fires, ramps, save, data_file, stop):
         lines += ["VSLA sela 0 0", "VSMP samp 0 {vdd}"]
     lines += ["", "* bottom plates, differential around VCM"]
     for name, _ in slices:
-        lines += bottom_plates(name, ramps.get(name, []))
+        lines += bottom_plates(name, ramps.get(name, []), coarse)
     lines += [
         "",
         "* shared control gates and the slices",
@@ -213,14 +263,15 @@ def waveforms(path, names):
     return times, {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(names)}
 
 
-def stream(times, high, low, first, count, threshold):
+def stream(times, high, low, first, count, threshold, coarse=0):
     """Cal latch decisions at the strobe; 0 where the fire set neither output."""
-    levels_high = [sample_at(times, high, fire_time(first + k) + STROBE) for k in range(count)]
-    levels_low = [sample_at(times, low, fire_time(first + k) + STROBE) for k in range(count)]
+    strobes = [fire_time(first + k, coarse) + STROBE for k in range(count)]
+    levels_high = [sample_at(times, high, when) for when in strobes]
+    levels_low = [sample_at(times, low, when) for when in strobes]
     return decisions_from_levels(levels_high, levels_low, threshold, undecided=True)
 
 
-def ramp_stream(times, values, name, segment, threshold):
+def ramp_stream(times, values, name, segment, threshold, coarse=0):
     """Inputs and decisions of one slice over one ramp of its schedule.
 
     Latch A is read over the whole period of each fire, not at a strobe,
@@ -231,20 +282,21 @@ def ramp_stream(times, values, name, segment, threshold):
     """
     start, end, _, _ = segment
     count = end - start + 1
-    windows = [(fire_time(start + k), fire_time(start + k + 1) - 0.1e-9) for k in range(count)]
+    windows = [(fire_time(start + k, coarse), fire_time(start + k + 1, coarse) - 0.1e-9)
+               for k in range(count)]
     decisions = decisions_from_edges(times, values[f"v(q1{name})"], values[f"v(q0{name})"],
                                      windows, threshold, undecided=True)
     inputs = [
-        sample_at(times, values[f"v(x{name}.xp)"], fire_time(start + k) - INPUT_LEAD)
-        - sample_at(times, values[f"v(x{name}.xn)"], fire_time(start + k) - INPUT_LEAD)
+        sample_at(times, values[f"v(x{name}.xp)"], fire_time(start + k, coarse) - INPUT_LEAD)
+        - sample_at(times, values[f"v(x{name}.xn)"], fire_time(start + k, coarse) - INPUT_LEAD)
         for k in range(count)
     ]
     return inputs, decisions
 
 
-def ramp_trip(times, values, name, segment, threshold):
+def ramp_trip(times, values, name, segment, threshold, coarse=0):
     """Trip point of one slice over one ramp of its schedule."""
-    inputs, decisions = ramp_stream(times, values, name, segment, threshold)
+    inputs, decisions = ramp_stream(times, values, name, segment, threshold, coarse)
     try:
         return trip_point(inputs, decisions), inputs
     except TripError as error:
@@ -272,24 +324,26 @@ def setup():
     return workdir, vdd, includes(str(Path.cwd()), header, netlist, kit)
 
 
-def calibrate_and_search(workdir, vdd, include_lines, slices, tag, extra_save=()):
+def calibrate_and_search(workdir, vdd, include_lines, slices, tag, fires, coarse, extra_save=()):
     """Calibrate from reset, then coarse and fine trip searches both ways.
 
-    Returns the waveforms of the deck and, per slice, the worse of its
-    rising and falling trips.
+    fires: decisions from reset, the first coarse of them coarse. Returns
+    the waveforms of the deck and, per slice, the worse of its rising and
+    falling trips.
     """
+    check_coarse(coarse, fires)
     threshold = vdd / 2
     names = [name for name, _ in slices]
-    schedule = ramp_schedule(CAL_FIRES + 1, [
+    schedule = ramp_schedule(fires + 1, [
         (COARSE_FIRES, -COARSE_SPAN, COARSE_SPAN), (COARSE_FIRES, COARSE_SPAN, -COARSE_SPAN),
         (FINE_FIRES, -FINE_SPAN, FINE_SPAN), (FINE_FIRES, FINE_SPAN, -FINE_SPAN)])
     save = list(extra_save)
     for name in names:
         save += trip_saves(name)
-    stop = fire_time(schedule[-1][1]) + PERIOD
+    stop = fire_time(schedule[-1][1], coarse) + PERIOD
     simulate(workdir, tag, deck(
-        f"* CICAR offset calibration, {tag}", include_lines, slices, CAL_FIRES,
-        {name: schedule for name in names}, save, f"{tag}.dat", stop))
+        f"* CICAR offset calibration, {tag}", include_lines, slices, fires,
+        {name: schedule for name in names}, save, f"{tag}.dat", stop, coarse))
     times, values = waveforms(Path(workdir) / f"{tag}.dat", save)
 
     offsets = {}
@@ -297,11 +351,12 @@ def calibrate_and_search(workdir, vdd, include_lines, slices, tag, extra_save=()
         trips = []
         undecided = 0
         for coarse_segment, fine_segment in zip(schedule[:2], schedule[2:]):
-            coarse, coarse_inputs = ramp_trip(times, values, name, coarse_segment, threshold)
-            fine_inputs, fine_decisions = ramp_stream(times, values, name, fine_segment, threshold)
+            wide, wide_inputs = ramp_trip(times, values, name, coarse_segment, threshold, coarse)
+            fine_inputs, fine_decisions = ramp_stream(times, values, name, fine_segment, threshold,
+                                                      coarse)
             undecided += undecided_count(fine_decisions)
             try:
-                trips.append(refine(coarse, coarse_inputs, fine_inputs, fine_decisions))
+                trips.append(refine(wide, wide_inputs, fine_inputs, fine_decisions))
             except TripError as error:
                 raise TripError(f"slice {name}: {error}") from error
         print(f"note: slice {name}: trips {trips[0] * 1e3:.4f} mV rising, "
@@ -320,7 +375,8 @@ def run():
     # 20 CPU-minutes a sample, which the ten samples at three corners cannot
     # afford within the time CI has.
     slices = [("s1", 0.0)]
-    _, _, offsets = calibrate_and_search(workdir, vdd, include_lines, slices, "calibration")
+    _, _, offsets = calibrate_and_search(workdir, vdd, include_lines, slices, "calibration",
+                                         CAL_FIRES, COARSE_DECISIONS)
     for name, _ in slices:
         print(f"offset_{name}_mv = {offsets[name] * 1e3:.4f}")
     print(f"offset_mv = {worst_magnitude(offsets.values()) * 1e3:.4f}")
@@ -332,10 +388,11 @@ def run_model():
 
     workdir, vdd, include_lines = setup()
     parameters = model_parameters(workdir, vdd, include_lines)
-    result = calibrate(parameters, decisions=CAL_FIRES, forced_v=0.0, seed=model_seed())
+    result = calibrate(parameters, decisions=CAL_FIRES, forced_v=0.0, seed=model_seed(),
+                       coarse=COARSE_DECISIONS)
     step = first_step(parameters.integrator_v, parameters.aux_curve)
-    print(f"note: model loop of {CAL_FIRES} decisions, first change at decision "
-          f"{result.first_alternation}")
+    print(f"note: model loop of {CAL_FIRES} decisions, {COARSE_DECISIONS} coarse, "
+          f"first change at decision {result.first_alternation}")
     print(f"raw_offset_mv = {parameters.offset_v * 1e3:.4f}")
     print(f"hysteresis_mv = {parameters.hysteresis_v * 1e3:.4f}")
     print(f"step_uv = {step * 1e6:.2f}")

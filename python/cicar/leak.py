@@ -44,7 +44,13 @@ STOP = 40e-9
 
 
 def block_of(instance):
-    """Block of an instance name, by the longest matching prefix."""
+    """Block of an instance name, by the longest matching prefix.
+
+    A resistor of the core's own supply branches is named R<block>.
+    """
+    if instance.upper().startswith("R"):
+        name = instance[1:].lower()
+        return name if name in BLOCKS else None
     best = None
     for block, prefixes in BLOCKS.items():
         for prefix in prefixes:
@@ -96,12 +102,12 @@ def probe_core(text, name="cicar_core", probe="cicar_core_probe"):
     used = []
     for line in lines[start + 1:end]:
         tokens = line.split()
-        if not tokens[0].upper().startswith("X") or "VDDA" not in [t.upper() for t in tokens]:
+        if tokens[0][0].upper() not in "XR" or "VDDA" not in [t.upper() for t in tokens]:
             body.append(" ".join(tokens))
             continue
         block = block_of(tokens[0])
         if block is None:
-            raise BenchError(f"instance {tokens[0]} is on VDDA but in no block")
+            raise BenchError(f"element {tokens[0]} is on VDDA but in no block")
         if block not in used:
             used.append(block)
         supply = f"VDDA_{block.upper()}"

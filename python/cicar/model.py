@@ -339,9 +339,10 @@ class Comparator:
         self.last = decision
         return decision
 
-    def calibrate_once(self, forced_v=0.0):
+    def calibrate_once(self, forced_v=0.0, packets=1):
         decision = self.decide(forced_v)
-        self.integrator.step(decision)
+        for _ in range(packets):
+            self.integrator.step(decision)
         return decision
 
 
@@ -350,15 +351,25 @@ class CalibrationResult:
     offset_v: float
     decisions: list
     first_alternation: int
+    trace: list               # offset after each decision
 
 
-def calibrate(parameters, decisions=128, forced_v=0.0, seed=1):
-    """Loop of one slice from a reset integrator, with forced_v at its input."""
+def calibrate(parameters, decisions=128, forced_v=0.0, seed=1, coarse=0):
+    """Loop of one slice from a reset integrator, with forced_v at its input.
+
+    The first coarse decisions move two packets each, as the converter's
+    do after an integrator reset.
+    """
+    if not 0 <= coarse <= decisions:
+        raise ModelError(f"{coarse} coarse decisions out of range for {decisions} decisions")
     comparator = Comparator(parameters, np.random.default_rng(seed))
-    stream = [comparator.calibrate_once(forced_v) for _ in range(decisions)]
+    stream, trace = [], []
+    for index in range(decisions):
+        stream.append(comparator.calibrate_once(forced_v, 2 if index < coarse else 1))
+        trace.append(comparator.trip() - forced_v)
     change = next((index + 1 for index in range(1, len(stream)) if stream[index] != stream[index - 1]),
                   len(stream) + 1)
-    return CalibrationResult(comparator.trip() - forced_v, stream, change)
+    return CalibrationResult(comparator.trip() - forced_v, stream, change, trace)
 
 
 class Converter:

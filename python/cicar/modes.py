@@ -15,7 +15,7 @@ import numpy as np
 
 from . import codes as codes_mod
 from .edges import crossings
-from .post import FRAME, FULL_SCALE, READ_DELAY, ideal_code, latch_pairs, overlaps, wake_time
+from .post import FRAME, FULL_SCALE, READ_DELAY, dvalid_reads, ideal_code, latch_pairs, overlaps, wake_time
 from .wrdata import WaveformError, column, read
 
 PERIOD = 8e-9
@@ -149,6 +149,15 @@ def wake(data, threshold, enable, stop, settled_count):
     return codes, int(expected[0]), wake_s
 
 
+def first_dvalid(data, threshold, enable, stop):
+    """Time from the enable edge to the first DVALID before stop, and its code."""
+    rises, codes = dvalid_reads(data, threshold, enable)
+    inside = rises < stop
+    if not inside.any():
+        raise WaveformError("no DVALID between the enable edge and the end of the wake")
+    return rises[inside][0] - enable, int(codes[inside][0])
+
+
 def dvalid_errors(data, threshold):
     """Code error of every DVALID strobe against its own sampled input."""
     time = column(data, "time")
@@ -216,6 +225,9 @@ def run_pins(data, args):
     codes, code, wake_s = wake(data, threshold, ten2, toff2 - FRAME, args.settled)
     print(f"wake_codes = {' '.join(str(c) for c in codes)} (input code {code})")
     print(f"wake_us = {wake_s * 1e6:.4f}")
+    first_s, first_code = first_dvalid(data, threshold, ten2, toff2)
+    print(f"wake_first_dvalid_us = {first_s * 1e6:.4f}")
+    print(f"wake_first_dvalid_error = {abs(first_code - code)}")
 
     # RST_N with CLK stopped
     if not clock_last < reset_low < reset_high < clock_next:

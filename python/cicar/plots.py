@@ -86,6 +86,7 @@ def wake(path, output, enable, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    from .post import dvalid_reads
     from .wrdata import column, read
 
     data = read(path)
@@ -95,9 +96,12 @@ def wake(path, output, enable, title):
     current = -column(data, "vdda#branch") * 1e3
     shown = time > enable - 0.3e-6
     microseconds = (time[shown] - enable) * 1e6
+    rises, valid = dvalid_reads(data, threshold, enable)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.0), dpi=100)
-    top.plot(microseconds, code[shown], lw=1.0)
+    top.plot(microseconds, code[shown], lw=1.0, label="DOUT")
+    top.plot((rises - enable) * 1e6, valid, "o", ms=4, label="read at DVALID")
+    top.legend(fontsize=8, loc="lower right")
     top.set_ylabel("DOUT")
     top.set_title(title, fontsize=10)
     top.grid(alpha=0.3)

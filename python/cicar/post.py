@@ -155,6 +155,20 @@ def run_sine(data, args):
     print(f"latch_strays = {latch_strays(data, args.threshold)}")
     print(f"overlaps = {overlaps(data, args.threshold)}")
 
+    # Power by block over the deck's window, checked against its power_mw
+    from . import power
+
+    start = instants[0]
+    powers, _ = power.block_powers(data, start, start + args.samples * FRAME, args.threshold)
+    try:
+        with open(os.path.join(args.folder, "run.log")) as handle:
+            deck_mw = power.deck_power(handle.read())
+    except OSError as error:
+        raise WaveformError(f"cannot read the deck's log: {error}") from error
+    power.check_sum(powers, deck_mw, "the deck's power_mw")
+    for block, value in powers.items():
+        print(f"power_{block}_mw = {value:.4f}")
+
 
 def run_dc_levels(data, args):
     _, vdiff, codes = conversions(data, args.threshold, args.after)
@@ -167,7 +181,8 @@ def run_dc_levels(data, args):
             raise WaveformError(f"no conversion sampled level {level} within 0.1 LSB")
         got = codes[settled[-1]]
         errors.append(abs(int(got) - level))
-        print(f"level {level:3d}: code {got:3d}")
+        print(f"level {level:3d}: code {got:3d}, input {vdiff[settled[-1]] * 1e3:+8.2f} mV,"
+              f" error {int(got) - level:+d}")
         picked.append(settled[-1])
     print(f"code_error_max = {max(errors)}")
     if args.model:
@@ -216,16 +231,51 @@ def wake_time(read_times, codes, code, settled):
     return read_times[first]
 
 
-def run_burst(data, args):
+def dvalid_reads(data, threshold, after):
+    """DVALID rises after an instant, and the code read in the middle of each strobe.
+
+    DOUT and DVALID change on the same clock edge, so a code read at the
+    rise could still be the previous one. A strobe that the record cuts off
+    is not read.
+    """
     time = column(data, "time")
-    instants = sampling_instants(data, args.threshold, args.enable)
-    instants = instants[instants + READ_DELAY < time[-1]]
-    if instants.size == 0:
-        raise WaveformError("no complete conversion after the enable edge")
-    codes = codes_mod.codes_at(data, instants + READ_DELAY, args.threshold)
-    wake = wake_time(instants + READ_DELAY - args.enable, codes, args.code, args.settled)
-    print(f"codes after enable: {' '.join(str(c) for c in codes)}")
+    strobes = [(start, end) for start, end in high_windows(time, column(data, "v(dvalid)"), threshold)
+               if start > after and end < time[-1]]
+    rises = np.array([start for start, _ in strobes])
+    centres = np.array([(start + end) / 2 for start, end in strobes])
+    codes = codes_mod.codes_at(data, centres, threshold) if strobes else np.zeros(0, dtype=int)
+    return rises, codes
+
+
+INTEGRATORS = ("xdut.xcore.xslice1", "xdut.xcore.xslice2", "xdut.xcore.xslice3")
+
+
+def held_change(data, threshold, enable, first_valid):
+    """Largest change of a slice's differential integrator voltage, in volts,
+    from the last BIAS_EN fall before the enable edge to the first DVALID."""
+    time = column(data, "time")
+    falls = crossings(time, column(data, "v(xdut.bias_en)"), threshold, "fall")
+    falls = falls[falls < enable]
+    if falls.size == 0:
+        raise WaveformError("no BIAS_EN fall before the enable edge")
+    changes = []
+    for name in INTEGRATORS:
+        held = column(data, f"v({name}.intp)") - column(data, f"v({name}.intn)")
+        before, after = np.interp([falls[-1], first_valid], time, held)
+        changes.append(after - before)
+    return max(changes, key=abs)
+
+
+def run_burst(data, args):
+    rises, codes = dvalid_reads(data, args.threshold, args.enable)
+    if rises.size == 0:
+        raise WaveformError("no DVALID after the enable edge")
+    wake = wake_time(rises - args.enable, codes, args.code, args.settled)
+    change = held_change(data, args.threshold, args.enable, rises[0])
+    print(f"codes at DVALID after enable: {' '.join(str(c) for c in codes)}")
+    print(f"dvalid_count = {rises.size}")
     print(f"wake_us = {wake * 1e6:.4f}")
+    print(f"held_change_mv = {change * 1e3:.4f}")
     print(f"overlaps = {overlaps(data, args.threshold)}")
 
 

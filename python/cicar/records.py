@@ -16,8 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
+from cicar.calibration import COARSE_DECISIONS
 from cicar.deckrun import BenchError
-from cicar.model import LSB, Comparator, ModelError, calibrate
+from cicar.model import LSB, ModelError, calibrate
 from cicar.modelbench import Corner
 from cicar.sndr import sndr_db
 
@@ -114,13 +115,9 @@ def frequency(corner):
 
 def calibration(corner):
     """Convergence of the three slices of draw 1 from reset, 20 mV forced on one."""
-    result = calibrate(corner.slice, 192, forced_v=0.02)
-    trace = []
-    comparator = Comparator(corner.slice, np.random.default_rng(1))
-    for index in range(192):
-        comparator.calibrate_once(0.02)
-        trace.append(comparator.trip() - 0.02)
-    np.savetxt(folder() / "calibration.txt", np.column_stack([np.arange(1, 193), np.array(trace) * 1e3]),
+    result = calibrate(corner.slice, 192, forced_v=0.02, coarse=COARSE_DECISIONS)
+    trace = np.array(result.trace) * 1e3
+    np.savetxt(folder() / "calibration.txt", np.column_stack([np.arange(1, 193), trace]),
                fmt=["%d", "%.4f"], header="decision offset_mv")
     print("note: 20 mV forced, nominal slice (model)")
     print(f"decisions_20mv = {result.first_alternation}")

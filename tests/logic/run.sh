@@ -26,11 +26,15 @@ run_bench tb_ctrl  || { echo "tb_ctrl did not run, see $work" >&2; exit 1; }
 run_bench tb_reset || { echo "tb_reset did not run, see $work" >&2; exit 1; }
 
 failures=$(result tb_ctrl failures)
+ready_reset=$(result tb_ctrl ready_reset_ns)
+ready_dropped=$(result tb_ctrl ready_dropped_ns)
 unknown=$(result tb_reset unknown_outputs)
-if [ -z "$failures" ] || [ -z "$unknown" ]; then
+if [ -z "$failures" ] || [ -z "$unknown" ] || [ -z "$ready_reset" ] || [ -z "$ready_dropped" ]; then
   echo "a testbench ended without its result, see $work" >&2
   exit 1
 fi
 
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
+awk -v ns="$ready_reset" 'BEGIN { printf "ready_reset_us = %.3f\n", ns / 1000 }'
+awk -v ns="$ready_dropped" 'BEGIN { printf "ready_dropped_us = %.3f\n", ns / 1000 }'

@@ -10,6 +10,13 @@ module tb_ctrl;
   localparam integer RUN  = 1;
   localparam integer STOP = 2;
 
+  // Counts of the control. The hold is shortened, so that the power-down
+  // cases run in seconds; the others are the product's.
+  localparam integer BIAS   = 16;
+  localparam integer COARSE = 32;
+  localparam integer READYD = 40;
+  localparam integer HOLD   = 3000;
+
   // --------------------------------------------------------------------
   // Device under test
   // --------------------------------------------------------------------
@@ -25,7 +32,7 @@ module tb_ctrl;
   wire        PAST_A, PAST_B, PAST_C, PAST_D, PCHG, PDMP, RSTI, DVALID, READY;
   wire [7:0]  DOUT;
 
-  cicar_ctrl dut (
+  cicar_ctrl #(.HOLD_CYCLES(HOLD)) dut (
     .CLK(CLK), .EN(EN), .RST_N(RST_N), .CAL_EN(CAL_EN),
     .Q_A1(d1[0]), .Q_A2(d1[1]),  .Q_A3(d1[2]),
     .Q_B1(d1[3]), .Q_B2(d1[4]),  .Q_B3(d1[5]),
@@ -217,6 +224,8 @@ module tb_ctrl;
   integer r_dumps = 0;
   reg     r_wake_stale = 0;
   reg     r_fired = 0;
+  reg     r_coarse = 0;
+  integer r_mid_dumps = 0;
   reg     r_charged = 0;
   reg     r_ready_r0 = 0;
   reg     r_sq = 0;
@@ -228,8 +237,8 @@ module tb_ctrl;
       r_en_meta = 0; r_en_sync = 0; r_cal_meta = 0; r_cal_sync = 0;
       r_mode = OFF; r_phase = 0; r_live = 0;
       r_wake_edges = 0; r_off_edges = 0;
-      r_stale = 1; r_fresh_edges = 0; r_dumps = 0;
-      r_fired = 0; r_charged = 0;
+      r_stale = 1; r_fresh_edges = 0; r_dumps = 0; r_mid_dumps = 0;
+      r_fired = 0; r_coarse = 0; r_charged = 0;
     end else begin
       if (r_rst) begin
         // dumps end at R1
@@ -249,15 +258,18 @@ module tb_ctrl;
         endcase
         r_live    = (r_mode == RUN) && (r_phase == 1 || r_live);
         r_charged = (r_mode == RUN) && r_phase == 0 && r_fired;
-        if (r_mode != RUN) r_fired = 0;
+        if (r_mode != RUN) begin
+          r_fired = 0;
+          r_coarse = 0;
+        end
 
         if (r_en_sync) r_off_edges = 0;
         else           r_off_edges = r_off_edges + 1;
-        if (r_off_edges == 12500) begin
-          r_stale = 1; r_dumps = 0;
+        if (r_off_edges == HOLD) begin
+          r_stale = 1; r_dumps = 0; r_mid_dumps = 0;
         end
-        if (r_stale && r_dumps >= 128) r_stale = 0;
-        if (r_stale && r_mode == RUN && r_wake_edges > 64 && !r_cal_sync) r_stale = 0;
+        if (r_stale && r_dumps >= READYD) r_stale = 0;
+        if (r_stale && r_mode == RUN && r_wake_edges > BIAS && !r_cal_sync) r_stale = 0;
         if (r_stale) r_fresh_edges = 0;
         else         r_fresh_edges = r_fresh_edges + 1;
 
@@ -314,21 +326,23 @@ module tb_ctrl;
       expect_bit("PAST_B", PAST_B, run && s > 3);
       expect_bit("PAST_C", PAST_C, run && s > 4);
       expect_bit("PAST_D", PAST_D, 1'b0);
-      expect_bit("PDMP", PDMP, 1'b0);
+      expect_bit("PDMP", PDMP, run && r_fired && r_coarse && r_phase == 3);
       expect_bit("CLRC", CLRC, !(run && r_phase != 0 && r_fired));
-      expect_bit("PCHG", PCHG, run && r_fired && r_phase >= 2);
+      expect_bit("PCHG", PCHG, run && r_fired
+                 && (r_phase == 2 || r_phase == 4 || (r_phase == 3 && !r_coarse)));
+      if (PDMP && r_phase == 3) r_mid_dumps = r_mid_dumps + 1;
       expect_bit("DVALID", DVALID, r_phase == 1 && r_dvalid);
       expect_bit("SQ", SQ, r_sq);
       expect_bit("SAMPLE", SAMPLE, r_sq);
 
       // Calibration, bias and ready
       if (RSTI && !r_stale) fail("RSTI high with a trusted correction");
-      if (run && r_wake_stale && r_wake_edges >= 1 && r_wake_edges <= 63 && !RSTI)
+      if (run && r_wake_stale && r_wake_edges >= 1 && r_wake_edges <= BIAS - 1 && !RSTI)
         fail("RSTI low during the bias count of a stale wake");
-      if (run && r_wake_edges >= 66 && RSTI) fail("RSTI high after the bias count");
-      if (READY && !(run && r_wake_edges >= 64)) fail("READY before the bias-good count");
-      if (READY && r_fresh_edges < 1) fail("READY before 128 calibration decisions");
-      if (run && r_en_sync && r_wake_edges >= 66 && r_fresh_edges >= 2 && !READY)
+      if (run && r_wake_edges >= BIAS + 2 && RSTI) fail("RSTI high after the bias count");
+      if (READY && !(run && r_wake_edges >= BIAS)) fail("READY before the bias-good count");
+      if (READY && r_fresh_edges < 1) fail("READY before its calibration decisions");
+      if (run && r_en_sync && r_wake_edges >= BIAS + 2 && r_fresh_edges >= 2 && !READY)
         fail("READY late");
       if (r_phase == 0) r_ready_r0 = READY;
     end
@@ -364,7 +378,10 @@ module tb_ctrl;
       s      = step();
       run    = (r_mode == RUN);
       run_on = run && r_en_sync;
-      if (r_phase == 0) r_fired = SEL_CAL;
+      if (r_phase == 0) begin
+        r_fired  = SEL_CAL;
+        r_coarse = SEL_CAL && r_stale && (r_dumps + r_charged < COARSE);
+      end
       expect_bit("BIAS_EN", BIAS_EN, r_mode != OFF);
       expect_bit("LEN", LEN, run_on);
       expect_bit("SEL_A", SEL_A, run_on && r_phase == 1);
@@ -385,15 +402,18 @@ module tb_ctrl;
       expect_bit("PAST_D", PAST_D, run && s >= 5);
       expect_bit("SAMPLE", SAMPLE, run && r_phase == 0);
       expect_bit("CLRC", CLRC, !(run && r_fired));
-      expect_bit("PCHG", PCHG, run && r_fired && r_phase >= 2 && r_phase != 0);
+      expect_bit("PCHG", PCHG, run && r_fired
+                 && (r_phase == 4 || (!r_coarse && (r_phase == 2 || r_phase == 3))));
       expect_bit("PDMP", PDMP, run_on && r_phase == 0 && r_charged);
 
       // Packets only after the bias count, with CAL_EN, without RSTI
       if (SEL_CAL && !(run_on && r_phase == 0)) fail("SEL_CAL outside F0");
-      if (SEL_CAL && r_wake_edges < 64) fail("packet before the bias-good count");
+      // SEL_CAL at F0 of wake period w arms the fire at R1, w + 1 periods
+      // after BIAS_EN rose
+      if (SEL_CAL && r_wake_edges + 1 < BIAS) fail("packet before the bias-good count");
       if (SEL_CAL && !r_cal_sync) fail("packet while CAL_EN is low");
       if (SEL_CAL && RSTI) fail("packet during RSTI");
-      if (run_on && r_phase == 0 && r_cal_sync && r_wake_edges >= 66 && !SEL_CAL)
+      if (run_on && r_phase == 0 && r_cal_sync && r_wake_edges >= BIAS + 2 && !SEL_CAL)
         fail("frame without packet");
 
       // DVALID, one period from F0, only when READY
@@ -536,6 +556,35 @@ module tb_ctrl;
     end
   endtask
 
+  // READY delay from the later of the EN rise, the RST_N release and the
+  // restart of a stopped CLK
+  time    t_start = 0;
+  time    t_ready = 0;
+  integer ready_reset_ns = 0;
+  integer ready_dropped_ns = 0;
+
+  always @(posedge READY) t_ready = $time;
+
+  task automatic check_recalibration(input string when, output integer delay);
+    begin
+      delay = t_ready - t_start;
+      $display("%0s: READY %0d ns after its start, %0d decisions, %0d of them coarse",
+               when, delay, r_dumps, r_mid_dumps);
+      if (!READY) fail($sformatf("READY never rose %0s", when));
+      if (r_dumps < READYD) fail($sformatf("READY before %0d decisions %0s", READYD, when));
+      if (r_mid_dumps != COARSE)
+        fail($sformatf("%0d coarse decisions %0s, expected %0d", r_mid_dumps, when, COARSE));
+    end
+  endtask
+
+  task automatic note_reset(input string when);
+    integer delay;
+    begin
+      check_recalibration(when, delay);
+      if (delay > ready_reset_ns) ready_reset_ns = delay;
+    end
+  endtask
+
   integer waited, strobes, i;
   reg [32:0] outputs_stopped;
 
@@ -554,12 +603,11 @@ module tb_ctrl;
     #2.5 RST_N = 1'b1;
     cycles(20);
 
-    // Wake after reset: 64-cycle bias count, then 128 decisions
+    // Wake after reset: bias count, coarse and fine decisions
     enable_on();
+    t_start = $time;
     wait_ready(2000, waited);
-    $display("wake after reset: READY after %0d periods, %0d decisions", waited, r_dumps);
-    if (!READY) fail("READY never rose after reset");
-    if (r_dumps < 128) fail("READY before 128 decisions after reset");
+    note_reset("after reset");
     count_valid(60, strobes);
     if (strobes != 12) fail($sformatf("%0d DVALID strobes in 12 frames", strobes));
 
@@ -571,26 +619,27 @@ module tb_ctrl;
       enable_on();
       wait_ready(200, waited);
       $display("short power-down from phase %0d: READY after %0d periods", i, waited);
-      if (!READY || waited > 72) fail("READY late after a short power-down");
+      if (!READY || waited > BIAS + 8) fail("READY late after a short power-down");
       cycles(50);
     end
 
     // Power-down just under the hold limit keeps the correction
     enable_off(2, 1.0);
-    cycles(12300);
+    cycles(HOLD - 200);
     enable_on();
     wait_ready(200, waited);
-    $display("12300-period power-down: READY after %0d periods", waited);
-    if (!READY || waited > 72) fail("correction dropped after 12300 periods");
+    $display("power-down of the hold less 200 periods: READY after %0d periods", waited);
+    if (!READY || waited > BIAS + 8) fail("correction dropped inside the hold");
     cycles(30);
 
     // Longer power-down resets the integrators and recalibrates
     enable_off(3, 1.0);
-    cycles(12700);
+    cycles(HOLD + 200);
     enable_on();
+    t_start = $time;
     wait_ready(2000, waited);
-    $display("12700-period power-down: READY after %0d periods, %0d decisions", waited, r_dumps);
-    if (waited < 64 + 128 * 5) fail("READY did not wait for recalibration");
+    check_recalibration("after a dropped correction", ready_dropped_ns);
+    if (waited < BIAS + READYD * 5) fail("READY did not wait for recalibration");
     cycles(30);
 
     // CAL_EN low blocks packets and leaves READY up
@@ -623,9 +672,9 @@ module tb_ctrl;
       fail("outputs not reset at once by RST_N");
     cycles(3);
     #3 RST_N = 1'b1;
+    t_start = $time;
     wait_ready(2000, waited);
-    $display("reset while converting: READY after %0d periods, %0d decisions", waited, r_dumps);
-    if (r_dumps < 128) fail("READY before 128 decisions after a reset while converting");
+    note_reset("after a reset while converting");
     cycles(40);
 
     // Reset with CAL_EN low: READY after the bias count
@@ -635,7 +684,8 @@ module tb_ctrl;
     #2 RST_N = 1'b1;
     wait_ready(300, waited);
     $display("reset with CAL_EN low: READY after %0d periods", waited);
-    if (!READY || waited > 80) fail("READY late with calibration off");
+    if (!READY || waited > BIAS + 16) fail("READY late with calibration off");
+    if (r_mid_dumps != 0) fail("coarse decisions with calibration off");
     cycles(40);
     CAL_EN = 1'b1;
     cycles(40);
@@ -653,7 +703,7 @@ module tb_ctrl;
     enable_on();
     wait_ready(200, waited);
     $display("150 us clock stop without reset: READY after %0d periods", waited);
-    if (!READY || waited > 72) fail("READY late after a clock stop without reset");
+    if (!READY || waited > BIAS + 8) fail("READY late after a clock stop without reset");
     cycles(30);
 
     // RST_N while off with CLK stopped, released before CLK restarts
@@ -669,11 +719,11 @@ module tb_ctrl;
     cycles(20);
     expect_parked("after CLK restarts with EN low");
     enable_on();
+    t_start = $time;
     wait_ready(2000, waited);
-    $display("reset with CLK stopped: READY after %0d periods, %0d decisions", waited, r_dumps);
-    if (!READY) fail("READY never rose after a reset with CLK stopped");
-    if (r_dumps < 128 || waited < 64 + 128 * 5)
-      fail("READY before the bias count and 128 decisions after a reset with CLK stopped");
+    note_reset("after a reset with CLK stopped");
+    if (waited < BIAS + READYD * 5)
+      fail("READY before the bias count and its decisions after a reset with CLK stopped");
     cycles(30);
 
     // RST_N with CLK stopped, EN raised before CLK restarts
@@ -685,12 +735,13 @@ module tb_ctrl;
     #40 RST_N = 1'b1;
     #100 enable_on();
     #1000 expect_parked("with EN high and CLK stopped");
-    clock_start();
+    clk_on = 1'b1;
+    t_start = $time;
+    @(posedge CLK);
+    #1;
     wait_ready(2000, waited);
-    $display("reset with CLK stopped, EN first: READY after %0d periods, %0d decisions",
-             waited, r_dumps);
-    if (!READY) fail("READY never rose after EN and a reset with CLK stopped");
-    if (r_dumps < 128 || waited < 64 + 128 * 5)
+    note_reset("after EN and a reset with CLK stopped");
+    if (waited < BIAS + READYD * 5)
       fail("READY early after EN and a reset with CLK stopped");
     count_valid(60, strobes);
     if (strobes != 12) fail($sformatf("%0d DVALID strobes in 12 frames after the reset", strobes));
@@ -699,6 +750,8 @@ module tb_ctrl;
     cycles(40);
 
     $display("checks = %0d", checks);
+    $display("RESULT ready_reset_ns %0d", ready_reset_ns);
+    $display("RESULT ready_dropped_ns %0d", ready_dropped_ns);
     $display("RESULT failures %0d", failures);
     $finish;
   end

@@ -44,11 +44,15 @@ The outputs follow the frame below while the converter runs. An edge named F_g i
 | SEL_A, SEL_B, SEL_C, SEL_D | F1, F2, F3, F4 | F2, F3, F4, F0 | |
 | CLR | R1 | F1 | |
 | CLRC | R0 | F0 | low through the frame only when it takes a packet |
-| PCHG | R2 | R0 | frame took a packet |
+| PCHG | R2 | R0 | frame took a fine packet |
+| PCHG | R2 and R4 | F2 and R0 | frame took a coarse packet |
 | PDMP | F0 | R1 | previous frame charged a packet |
+| PDMP | R3 | F3 | frame took a coarse packet |
 | CUR_g | R1 | F_g | |
 | PAST_g | F_g | R1 | |
 | DOUT, DVALID | F0 | F1 (DVALID) | DOUT holds until the next conversion |
+
+A coarse frame charges its packet twice from the same cal latch decision and dumps it twice, so its decision moves the integrator by about two fine steps. Every charge and dump is half a period clear of the next, as in a fine frame. A fire is coarse while fewer than 32 fires have been made since the integrators were last reset.
 
 CUR_g falls at the end of its own step, together with PAST_g. The done gates therefore see the same preset window from either signal, and each group has its own window, which the logic testbench checks.
 
@@ -58,17 +62,18 @@ DOUT is written at every finished conversion, also before READY, so a bench can 
 
 When EN falls, the frame in flight ends at the first rising edge that sees the synchronised EN low. The selects and LEN are already low from the falling edge before, so no latch is armed on that edge. CLR and CLRC are held, PCHG, PDMP, SP, CUR and PAST go low, and one period later BIAS_EN falls and PD rises. A frame that has charged a packet keeps CLRC low until PCHG falls on the stopping edge. With CLK running, no output moves while the converter is off.
 
-When EN rises, BIAS_EN rises on the first rising edge that sees the synchronised EN high, and that edge is R0 of the first frame. The counts below then apply.
+When EN rises, BIAS_EN rises on the first rising edge that sees the synchronised EN high, and that edge is R0 of the first frame. The counts below then apply. They are parameters of `cicar_ctrl`, and the values given are the defaults that the converter uses.
 
-| Quantity | Value | Effect |
+| Parameter | Default | Effect |
 |---|---|---|
-| Bias-good count | 64 periods (512 ns) from the BIAS_EN edge | packets and READY wait for it |
-| Calibration wait | 128 packet dumps | READY waits for it after RST_N and after a long power-down |
-| Long power-down | 12500 periods (100 us) with the synchronised EN low | held correction is no longer trusted |
+| BIAS_CYCLES | 16 periods (128 ns) from the BIAS_EN edge | packets and READY wait for it, and the first fire comes 16 periods after BIAS_EN |
+| COARSE_DECISIONS | 32 | coarse frames after an integrator reset |
+| READY_DECISIONS | 40 | decisions READY waits for after RST_N and after a long power-down, the coarse ones included |
+| HOLD_CYCLES | 12500 periods (100 us) with the synchronised EN low | held correction is no longer trusted |
 
 RSTI is high in reset and through the bias-good count of a wake-up whose correction is not trusted. It stays high through the power-down that follows a reset, and it never rises while the converter is off. The first packet is taken at the first F0 after RSTI has fallen.
 
-The long power-down is counted in CLK periods. If CLK stops during a power-down, the count stops with it. A host that stops CLK while EN is low must therefore assert RST_N before it raises EN again, unless the stop lasted less than 100 us. RST_N parks every output at once, also with CLK stopped, and the next wake waits for the bias-good count and 128 calibration decisions.
+The long power-down is counted in CLK periods. If CLK stops during a power-down, the count stops with it. A host that stops CLK while EN is low must therefore assert RST_N before it raises EN again, unless the stop lasted less than 100 us. RST_N parks every output at once, also with CLK stopped, and the next wake waits for the bias-good count and 40 calibration decisions, 1.8 us from EN.
 
 With CAL_EN low no packet is taken, CLRC stays high and PCHG and PDMP stay low. If CAL_EN is low when the bias-good count ends, the calibration wait is dropped and READY follows the count. Raising CAL_EN later starts calibration without lowering READY.
 
@@ -94,4 +99,4 @@ The output vector is ordered as follows.
 
 ## 6. Verification
 
-`tests/logic/run.sh` runs the Icarus testbench and the reset test and prints `failures` and `unknown_outputs`. The testbench models the twelve step latches, the done gates and the cal latch, converts a fixed code sequence and checks every output at each half period against a reference of the frame. It covers EN falling in each phase, short and long power-downs, CLK stopped through a power-down with and without RST_N, CAL_EN low, near-ties left undecided, and RST_N while off and while converting. The reset test drives every input unknown during reset and fails on any output bit that is unknown afterwards.
+`tests/logic/run.sh` runs the Icarus testbench and the reset test and prints `failures`, `unknown_outputs`, `ready_reset_us` (READY after RST_N, worst of four cases, from the later of the release, the EN rise and the restart of a stopped CLK) and `ready_dropped_us` (READY after EN when the hold has run out). The testbench builds the control with its default counts, except the hold, which it shortens to 3,000 periods so that the power-down cases run in seconds. The testbench models the twelve step latches, the done gates and the cal latch, converts a fixed code sequence and checks every output at each half period against a reference of the frame. It covers EN falling in each phase, short power-downs and power-downs 200 periods either side of the hold, the coarse frames and their count after every reset, CLK stopped through a power-down with and without RST_N, CAL_EN low, near-ties left undecided, and RST_N while off and while converting. The reset test drives every input unknown during reset and fails on any output bit that is unknown afterwards.
