@@ -156,8 +156,24 @@ corner alone, because a whole-converter record of 64 conversions is long.
 The model carries SNDR to every corner. The ss corner reads levels 63 and
 127 one code high on transistors (design note 1.9), and the model reads them
 at their ideal codes, so the two differ by one code there. The wake-up line
-reads the codes from EN on. The first DVALID after a wake comes after the
-bias-good count (section 6).
+reads the codes from EN on, with the previous control.
+
+The control and the sampling chain changed after that run (section 6). With
+the present design, single burst runs (``signoff sim signoff/cicar.toml
+burst``, 8 cores) read the first DVALID after which every code is within one
+code 0.1826 us after EN at tt and 0.1827 us at ss, and a single sine run at
+tt reads 1.404 mW of active power and an SNDR of 48.81 dB. The power by
+block at tt is given below, from the same sine run.
+
+=============================================== ======== ======
+Block                                           Power    Unit
+=============================================== ======== ======
+Preamplifiers                                   0.431    mW
+Comparators, latches and integrators            0.297    mW
+Sampling chain (SAMPLE, SAMPLEB, top plates)    0.149    mW
+Capacitor drivers, done gates, clock drivers    0.488    mW
+Bias                                            0.039    mW
+=============================================== ======== ======
 
 The top plates are bounded because nothing on them may conduct. A plate
 below 0 V would forward-bias the junction of its NMOS switch and turn the
@@ -253,9 +269,13 @@ RST_N must be held low from power-up until VDDA and VDDD are in range.
 The mode changes below were each run once on the whole converter at tt
 (transistors, extracted slices), by ``make modes``
 (``signoff sim mk/modes.toml modes_pins`` and ``modes_ramp`` with
-``--corner tt``, started 2026-12-21 at 06:51). The clock-stop cases were
-also run in the Icarus testbench of the control, which checks READY after
-the bias-good count and 128 decisions. The current held in reset after the
+``--corner tt``, started 2026-12-21 at 06:51), with the previous control,
+whose bias-good count was 64 periods and whose READY waited for 128
+single-packet decisions after a reset. They have not been run again with the
+present control, and their wake times are read from the codes after EN, not
+from DVALID. The clock-stop cases also run in the Icarus testbench of the
+present control, which checks READY after the bias-good count and the 40
+decisions. The current held in reset after the
 supply ramp is read over the 50 ns that follow the ramp, so it holds the
 tail of the ramp's charging currents.
 

@@ -316,8 +316,9 @@ analog design and as a verification plan, with short block runs and a
 residue run at crossed corners. The table below gives the findings that
 have been worked so far. The figures of F1 come from the clean-clone run of
 ``.ci/run`` started on 2026-12-21 at 05:30 (commit 930396a), and those of F3
-and V6 from the clean-clone run named in the README, with the slices
-extracted and the other blocks from their schematics. The other findings of
+and V6 from the single runs listed in the README (section 2, changes after
+that run), with the slices extracted and the other blocks from their
+schematics. The other findings of
 that review (F2 and V1 to V5) are not worked yet.
 
 .. list-table:: Findings on the built converter
@@ -357,7 +358,8 @@ that review (F2 and V1 to V5) are not worked yet.
        load, and every block of the core on its own VDDA branch, so the
        sine testbench prints power by block.
      - sine (power_mw and power by block at tt), settle at every corner
-     - FIGURE_F3
+     - power_mw 1.404 mW at tt (1.44 before), sampling chain 0.149 mW,
+       SNDR 48.81 dB; settle_ns 3.435 ns at ss (3.42 before)
    * - V6
      - The wake-up figure was read from codes that the control never marks
        valid, and the burst run ended before the first DVALID after the
@@ -371,7 +373,10 @@ that review (F2 and V1 to V5) are not worked yet.
        packets and 8 fine ones bring READY 1.81 us after EN.
      - burst (wakeup and wakeup_stretch rows), logic (ready_after_reset and
        ready_after_drop rows), calreach at every corner
-     - FIGURE_V6
+     - wake_us 0.1826 and 0.1827 us at tt and ss with six DVALID strobes;
+       READY 1.812 us after RST_N and 1.799 us after a dropped correction;
+       calreach 24, 21 and 24 decisions and 0.18, 0.14 and 0.23 mV left at
+       READY
 
 7. Review of the plan revised after section 6
 =============================================

@@ -98,12 +98,44 @@ extracted slices.
 
 ![Sine spectrum at tt](doc/sine_spectrum.png)
 
-READY and DVALID rise 64 clock cycles after the enable is synchronised
-(bias-good), so codes reach the host about 0.55 us after EN. The locked
-wakeup rows now name the first DVALID after which every code is within one
-code, while the burst bench still reads the codes from EN on and its run ends
-before the first DVALID after the wake. That difference stands open in
-signoff/pending as wakeup_dvalid.
+### Changes after that run
+
+The control, the sampling chain and the calibration testbenches changed
+after the run above (commit 1b5dbef). The bias-good count is 16 periods
+instead of 64, the first 32 calibration decisions after a reset are coarse
+(two packets a frame) and READY follows 40 decisions, every input switch is
+sized to its capacitor, and every block of the core has its own VDDA branch.
+The clean-clone `.ci/run` of that commit, started on 2026-12-21 at 12:01 on 8
+cores, did not end green: both dc_extremes runs of signoff/cicar_cross.toml
+hit their 20-minute time-out while the machine ran other simulations beside
+CI (load about 10 on 8 cores), so that configuration ended SIGNOFF FAIL. The
+time-out is now 40 minutes, and CI has not been run again since. The figures
+of the changed parts below come from single `signoff sim` runs (8 cores,
+one corner each, extracted slices), except the READY delays, which come from
+the Icarus testbench of the control.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| wake_us, EN to the first DVALID after which every code is within one code | at most 2 us, 1 us stretch | 0.1826 us | 0.1827 us | | burst, 920 and 932 s |
+| DVALID strobes after the wake, held correction change (integrator) | | 6, -0.10 mV | 6, -0.09 mV | | burst |
+| power_down, VDDA current | at most 5 uA | 0.140 uA | 0.109 uA | | burst |
+| READY after RST_N, worst of four cases | at most 2 us (project) | 1.812 us | | | logic |
+| READY after a dropped correction | at most 2 us (project) | 1.799 us | | | logic |
+| calreach, decisions to correct 20 mV | at most 128 (project) | 24 | 21 | 24 | calreach |
+| calreach, offset left at READY | at most 2 mV (project) | 0.18 mV | 0.14 mV | 0.23 mV | calreach |
+| offset_cal, worst of 10 samples (model on block runs) | at most 2 mV | 0.91 mV | | | calibration |
+| sine_tt, SNDR | at least 45 dB | 48.81 dB | | | sine, 2,981 s |
+| power_active | at most 3 mW | 1.404 mW | | | sine |
+| settling, latch edge to 0.5 LSB | at most 6 ns | | 3.435 ns | | settle, 551 s |
+| flow_setup and flow_hold | at least 0 ns | 0.129 and 0.139 ns | | | flow |
+
+The sine run prints power by block at tt: preamplifiers 0.431 mW,
+comparators, latches and integrators 0.297 mW, sampling chain 0.149 mW,
+capacitor drivers, done gates and clock drivers 0.488 mW and bias 0.039 mW.
+Its SNDR is 0.48 dB below the 49.29 dB of the earlier run. That run's record
+fell inside the single-packet calibration after reset, and this one runs
+with READY high and fine background packets, and no run has yet separated
+that from the switch sizing.
 
 ## 3. Records
 
