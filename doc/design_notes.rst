@@ -184,6 +184,29 @@ and the pin stimulus was left as it was. Three attempts have now fallen
 short, so the rate stays in signoff/pending, and the simulated time is what
 the model of the next stage has to cut.
 
+1.11 Supply branches and the operating point
+--------------------------------------------
+
+The first split of the core's VDDA put a 0 V source in each block's branch,
+so that the sine testbench could read power by block. Short sine runs of the
+whole converter at tt (0.36 us) then stopped with "timestep too small" at the
+first time point or within 30 ns, depending on which branches were present.
+The operating point is solved while the control still drives CLR low, so the
+step latches are free, and their symmetric metastable state is a valid DC
+solution. Without the sources, plain Newton failed and dynamic gmin stepping
+found clean latch states (VDDA 5 to 23 nA). With them, Newton went straight
+to metastable latches (32 uA in the capacitor drivers, 47 uA in the slices).
+The branches are now 10 mohm resistors, read as @r.xdut.xcore.r<block>[i],
+which add nodes but no branch rows, and the same short run started cleanly
+(46 s for 60 ns). The fragility stays. In the clean-clone run of
+2026-12-21 at 12:01 every ff and crossing run started from an operating
+point solved without gmin stepping, the ff burst and dc_levels runs with
+3.0 uA from VDDA and the ff_low_hot crossing with 37 uA, which points to
+metastable latches. Both crossing dc_extremes runs then exceeded their
+20-minute time-out on a loaded machine, and which of the two causes made
+them slow was not separated. Holding CLR high until the control has been
+reset would give the latches one operating point.
+
 2. Capacitor network
 ====================
 
@@ -294,6 +317,18 @@ share of 0.85. AC runs of the fixture on the extracted slice gave 0.728,
 offsets printed before were 12 to 17 percent larger than the offsets at the
 comparator input. With the NMOS switch the share is 0.854, 0.870 and 0.827,
 within 3 percent of the constant, which stands.
+
+2.8 Sampling order after the switch sizing
+------------------------------------------
+
+With every input switch sized to its capacitor, shrinking each stage of the
+SAMPLE path in proportion made SAMPLE fall 40 ps earlier at tt and cut the
+time from the top-plate switches opening to the input switches opening from
+0.328 to 0.288 ns, because the first of those stages loads the kit NAND that
+sets most of the delay. That stage is now 7/14, which keeps the F1 delay at
+0.711, 1.004 and 0.580 ns at tt, ss and ff (0.714, 1.010 and 0.583 ns before)
+and the order at 0.325, 0.436 and 0.257 ns (core runs with the residue
+stimulus and extracted slices).
 
 3. Control and clock gate
 =========================
