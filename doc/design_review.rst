@@ -358,8 +358,9 @@ that review (F2 and V1 to V5) are not worked yet.
        load, and every block of the core on its own VDDA branch, so the
        sine testbench prints power by block.
      - sine (power_mw and power by block at tt), settle at every corner
-     - power_mw 1.404 mW at tt (1.44 before), sampling chain 0.149 mW,
-       SNDR 48.81 dB; settle_ns 3.435 ns at ss (3.42 before)
+     - power_mw 1.404 mW at tt against 1.447 mW with the previous sizes on
+       the same tree, sampling chain 0.149 against 0.193 mW, SNDR 48.81
+       against 48.89 dB; settle_ns 3.435 ns at ss
    * - V6
      - The wake-up figure was read from codes that the control never marks
        valid, and the burst run ended before the first DVALID after the

@@ -167,7 +167,7 @@ def run_sine(data, args):
         raise WaveformError(f"cannot read the deck's log: {error}") from error
     power.check_sum(powers, deck_mw, "the deck's power_mw")
     for block, value in powers.items():
-        print(f"power_{block}_mw = {value:.4f}")
+        print(f"power_{block}_mw = {round(value, 4) + 0.0:.4f}")
 
 
 def run_dc_levels(data, args):

@@ -132,10 +132,13 @@ the Icarus testbench of the control.
 The sine run prints power by block at tt: preamplifiers 0.431 mW,
 comparators, latches and integrators 0.297 mW, sampling chain 0.149 mW,
 capacitor drivers, done gates and clock drivers 0.488 mW and bias 0.039 mW.
-Its SNDR is 0.48 dB below the 49.29 dB of the earlier run. That run's record
-fell inside the single-packet calibration after reset, and this one runs
-with READY high and fine background packets, and no run has yet separated
-that from the switch sizing.
+The same deck with the previous switch and driver sizes, on the same tree,
+read 1.4465 mW with 0.1925 mW in the sampling chain and an SNDR of
+48.89 dB, so the sizing cost 0.08 dB (two codes of 64 differ, both 0.25 LSB
+above a threshold). The rest of the 0.48 dB below the 49.29 dB of the
+earlier run came with the other changes of the tree, whose record runs with
+READY high and fine background packets from 0.19 us, and it has not been
+separated further.
 
 ## 3. Records
 
