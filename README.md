@@ -110,15 +110,18 @@ cores, did not end green: both dc_extremes runs of signoff/cicar_cross.toml
 hit their 20-minute time-out while the machine ran other simulations beside
 CI (load about 10 on 8 cores), so that configuration ended SIGNOFF FAIL. The
 time-out is now 40 minutes, and CI has not been run again since. The figures
-of the changed parts below come from single `signoff sim` runs (8 cores,
-one corner each, extracted slices), except the READY delays, which come from
-the Icarus testbench of the control.
+marked CI below come from the main configuration of that run, the others from
+single `signoff sim` runs (8 cores, one corner each, extracted slices),
+except the READY delays, which come from the Icarus testbench of the
+control. A single burst run took 920 s at tt, against about 1,600 s for the
+previous 1.34 us run.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| wake_us, EN to the first DVALID after which every code is within one code | at most 2 us, 1 us stretch | 0.1826 us | 0.1827 us | | burst, 920 and 932 s |
-| DVALID strobes after the wake, held correction change (integrator) | | 6, -0.10 mV | 6, -0.09 mV | | burst |
-| power_down, VDDA current | at most 5 uA | 0.140 uA | 0.109 uA | | burst |
+| wake_us, EN to the first DVALID after which every code is within one code | at most 2 us, 1 us stretch | 0.1826 us | 0.1827 us | 0.1825 us | burst (CI) |
+| DVALID strobes after the wake, held correction change (integrator) | | 6, -0.10 mV | 6, -0.09 mV | 6, -0.12 mV | burst (CI) |
+| dc_levels, worst code error | at most 1 code | 0 | 1 | 0 | dc_levels (CI) |
+| settling, latch edge to 0.5 LSB | at most 6 ns | 2.771 ns | 3.435 ns | 2.532 ns | settle (CI) |
 | READY after RST_N, worst of four cases | at most 2 us (project) | 1.812 us | | | logic |
 | READY after a dropped correction | at most 2 us (project) | 1.799 us | | | logic |
 | calreach, decisions to correct 20 mV | at most 128 (project) | 24 | 21 | 24 | calreach |
@@ -126,7 +129,6 @@ the Icarus testbench of the control.
 | offset_cal, worst of 10 samples (model on block runs) | at most 2 mV | 0.91 mV | | | calibration |
 | sine_tt, SNDR | at least 45 dB | 48.81 dB | | | sine, 2,981 s |
 | power_active | at most 3 mW | 1.404 mW | | | sine |
-| settling, latch edge to 0.5 LSB | at most 6 ns | | 3.435 ns | | settle, 551 s |
 | flow_setup and flow_hold | at least 0 ns | 0.129 and 0.139 ns | | | flow |
 
 The sine run prints power by block at tt: preamplifiers 0.431 mW,
