@@ -159,10 +159,12 @@ at their ideal codes, so the two differ by one code there. The wake-up line
 reads the codes from EN on, with the previous control.
 
 The control and the sampling chain changed after that run (section 6). With
-the present design, single burst runs (``signoff sim signoff/cicar.toml
-burst``, 8 cores) read the first DVALID after which every code is within one
-code 0.1826 us after EN at tt and 0.1827 us at ss, and a single sine run at
-tt reads 1.404 mW of active power and an SNDR of 48.81 dB. The power by
+the present design, the burst runs of the main configuration of the
+clean-clone run of 2026-12-21 at 12:01 read the first DVALID after which
+every code is within one code 0.1826, 0.1827 and 0.1825 us after EN at tt,
+ss and ff, and a single sine run at tt (``signoff sim``, 8 cores) reads
+1.404 mW of active power and an SNDR of 48.81 dB. That clean-clone run did
+not end green (README, section 2). The power by
 block at tt is given below, from the same sine run.
 
 =============================================== ======== ======
