@@ -203,9 +203,11 @@ which add nodes but no branch rows, and the same short run started cleanly
 point solved without gmin stepping, the ff burst and dc_levels runs with
 3.0 uA from VDDA and the ff_low_hot crossing with 37 uA, which points to
 metastable latches. Both crossing dc_extremes runs then exceeded their
-20-minute time-out on a loaded machine, and which of the two causes made
-them slow was not separated. Holding CLR high until the control has been
-reset would give the latches one operating point.
+20-minute time-out on a machine loaded to about 10 on 8 cores. A single
+ff_low_hot run afterwards, from the same kind of operating point and under
+the same load, read every extreme code exact in 1,280 s, so the time-out and
+not a stall ended those runs. Holding CLR high until the control has been
+reset would still give the latches one operating point.
 
 2. Capacitor network
 ====================

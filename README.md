@@ -108,8 +108,10 @@ sized to its capacitor, and every block of the core has its own VDDA branch.
 The clean-clone `.ci/run` of that commit, started on 2026-12-21 at 12:01 on 8
 cores, did not end green: both dc_extremes runs of signoff/cicar_cross.toml
 hit their 20-minute time-out while the machine ran other simulations beside
-CI (load about 10 on 8 cores), so that configuration ended SIGNOFF FAIL. The
-time-out is now 40 minutes, and CI has not been run again since. The figures
+CI (load about 10 on 8 cores), so that configuration ended SIGNOFF FAIL. A
+single ff_low_hot run of that bench under the same load then read every
+extreme code exact in 1,280 s (21.3 minutes). The time-out is now 40
+minutes, and CI has not been run again since. The figures
 marked CI below come from the main configuration of that run, the others from
 single `signoff sim` runs (8 cores, one corner each, extracted slices),
 except the READY delays, which come from the Icarus testbench of the
