@@ -27,6 +27,16 @@ sim: build
 calibration-sweep: build
 	$(SIGNOFF) sim mk/calibration_sweep.toml calibration --out build/calibration_sweep
 
+# comparator offset at the step-a decision on the whole core, two samples at
+# each of tt, ss and ff, about 40 CPU-minutes a run; CI runs ss alone
+.PHONY: decision-sweep
+
+decision-sweep: build
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim signoff/cicar.toml decision --corner $$corner --samples 2 \
+	    --out build/decision_sweep/$$corner || exit 1; \
+	done
+
 # mode-change records on the whole converter at tt, too long for CI (make -j2 modes)
 MODES := modes_pins modes_ramp
 

@@ -8,7 +8,7 @@ CICAR top-plate settling and near-tie cases
 .include $ROOT/cells/cicar.spice
 .include $ROOT/benches/harness.spice
 .save v(xdut.xcore.xp1) v(xdut.xcore.xn1) v(xdut.xcore.xp2) v(xdut.xcore.xn2)
-.save v(xdut.xcore.xp3) v(xdut.xcore.xn3)
+.save v(xdut.xcore.xp3) v(xdut.xcore.xn3) v(xdut.xcore.latch)
 
 * ----------------------------------------------------------------------
 * Stimulus

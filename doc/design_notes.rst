@@ -147,13 +147,14 @@ ARM_a. CLR, CLRC and PDMP are now driven by buf_8.
 With the slices simulated from their extracted layout, the ss settle bench
 read four cases one code high (63.5, 127.9, 143.9 and 131.9 LSB) against one
 (143.9) with schematic slices, and dc_levels read 64 for 63 and 128 for 127.
-At tt three near-tie cases read one code off.
-Every error is toward the upper code and falls before bias-good, while the
-integrators still hold their reset, so it is the uncalibrated offset of the
-drawn slices at ss together with their slower decisions (design note 4.3).
-Both rows stay within their one-code limits. The sine record at tt read two
-step-latch edges outside their arm windows (latch_strays, not bound), which
-the schematic slices never showed. Neither has been traced further.
+At tt three near-tie cases read one code off. Every error was toward the
+upper code. The cause was the drawn preamplifier, whose slow output carried
+the top-plate swing of the sampling edge into the step-a decision and moved
+its threshold down by up to 4 mV, with the loop settled as well as before
+bias-good (note 4.6). Both rows stayed within their one-code limits. The
+sine record at tt read two step-latch edges outside their arm windows
+(latch_strays, not bound), which the schematic slices never showed. Those
+edges have not been traced further.
 
 1.10 Solver options and the rate (open)
 --------------------------------------
@@ -208,6 +209,16 @@ ff_low_hot run afterwards, from the same kind of operating point and under
 the same load, read every extreme code exact in 1,280 s, so the time-out and
 not a stall ended those runs. Holding CLR high until the control has been
 reset would still give the latches one operating point.
+
+1.12 Series sources in the core testbench
+-----------------------------------------
+
+The decision bench puts a slow ramp in series with each slice input, in a
+copy of the core netlist. Written as a voltage-controlled source driven by a
+ramp node, it made the transient of the whole core stop with "timestep too
+small" at 1.1 ns, at ss with nominal devices, while the same deck with 0 V
+sources in its place ran. A voltage source with the ramp written out as a
+PWL works. The same controlled source runs in the slice fixture.
 
 2. Capacitor network
 ====================
@@ -511,6 +522,52 @@ tried to save CPU time. It cut calreach at tt from 617 to 559 seconds, but
 the clear arrived while late ss decisions were still setting latch A, so two
 or three fires in a row near the trip set nothing (ss samples 2 and 10). The
 searches were put back on the 16 ns period with the clear at 8.2 ns.
+
+4.6 Preamplifier memory of the sampling edge
+--------------------------------------------
+
+At F1 the bottom plates leave the input for the presets of group a, and
+their drivers do not switch together. The top plates of a comparator whose
+input sits on its step-a threshold swing by about 110 to 140 mV for about
+1 ns and are back within 0.5 mV of their final value well before R2. The
+drawn preamplifier carried about 40 fF of wiring on each output against
+about 9 fF of devices, and its output time constant at ss was 0.78 ns
+against 0.16 ns on the schematic (AC runs of the extracted and the
+schematic slice, nominal devices). Its output still held about 30 mV of the
+swing at R2, so the step-a decision tripped up to 4 mV below the
+calibration fire, whose threshold the loop nulls with the top plates
+shorted and quiet. The decision bench read step-a offsets of -4.46, -3.14
+and -1.11 mV (sample 1) and -3.53, -2.56 and -1.32 mV (sample 2) for
+comparators 1 to 3 at ss, with every fire residual within 0.73 mV
+(`signoff sim signoff/cicar.toml decision --corner ss --samples 2` on the
+previous circuit, extracted slices).
+
+The preamplifier now runs twice the current into loads of half the value
+(6.3 kohm, 120 uA in the main tail, four bias units in the aux tail). Its
+pairs are twice as wide at half the length, so the input capacitance on
+each top plate grows from 19 to 29 fF (schematic AC run at ss), where pairs
+twice as wide at the old length gave 39 fF. A first cut with those longer
+pairs also lowered the slice fixture's top-plate share so far that the
+range bench's ramps at ff missed the trip. The bias is two units in
+parallel on half the resistor, so VBN charges the larger tails as fast as
+before (87.3 ns at ss against 84.8 ns, `signoff sim ... startup`). In the
+layout the loads row is turned over above the comparator, so that the load
+heads, the comparator gates and the output trunks share one short channel,
+and the two output trunks no longer run side by side. The extracted output
+time constant at ss is 0.33 ns with a gain of 6.4 (AC run of the extracted
+slice, nominal devices). The decision bench now reads step-a offsets of at
+most 0.29, 0.45 and 0.22 mV at ss, tt and ff over two samples each, with
+every fire residual within 0.44 mV (`signoff sim signoff/cicar.toml
+decision --corner C --samples 2`, the runs of `make decision-sweep`, about
+56 CPU-minutes each on 8 cores loaded with 9 simulations). The
+preamplifiers draw about twice their previous power.
+
+The calibration model now carries the difference as well. A slice block run
+measures the trip at the fire and at a step-a decision that follows a
+125 mV, 1 ns swing of the top plates (conversion_shift in
+python/cicar/blockruns.py), and offset_cal is the model's fire residual
+plus that shift. Its decks need time steps of 50 ps or less: with 1 ns steps
+the shift at ss moved by up to 1 mV.
 
 5. Crossed corners
 ==================

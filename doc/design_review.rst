@@ -361,6 +361,15 @@ that review (F2 and V1 to V5) are not worked yet.
      - power_mw 1.404 mW at tt against 1.447 mW with the previous sizes on
        the same tree, sampling chain 0.149 against 0.193 mW, SNDR 48.81
        against 48.89 dB; settle_ns 3.435 ns at ss
+   * - F4
+     - At ss the step-a decision tripped up to 4.0 mV below the
+       calibration fire: the drawn preamplifier (0.78 ns) still held the
+       sampling-edge swing at R2.
+     - serious
+     - Twice the current into half the load, shorter pairs, loads row
+       turned over (0.33 ns).
+     - decision at ss; offset_cal
+     - step-a offset at most 0.29 mV against 4.46 mV before
    * - V6
      - The wake-up figure was read from codes that the control never marks
        valid, and the burst run ended before the first DVALID after the

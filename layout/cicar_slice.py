@@ -309,7 +309,7 @@ def pair_row(order):
     items = [("ptap", "VSSA")]
     for name in order:
         drain, gate, source = finger[name]
-        items.append(("n", name, 1.5, 0.5, drain, gate, source, True))
+        items.append(("n", name, 3, 0.25, drain, gate, source, True))
     items.append(("ptap", "VSSA"))
     return items
 
@@ -320,21 +320,26 @@ PAIR_HIGH = pair_row(["M2", "M1", "M2", "M1", "M2", "M1", "A2", "A1"])
 TAILS = [
     ("ptap", "VSSA"),
     ("n", "TA", 2, 1, "SA", "VBN", "VSSA", True),
-    ("n", "MT", 3, 1, "PTAIL", "VBN", "VSSA", True),
-    ("n", "MT", 3, 1, "PTAIL", "VBN", "VSSA", True),
-    ("n", "MT", 3, 1, "PTAIL", "VBN", "VSSA", True),
-    ("n", "MT", 3, 1, "PTAIL", "VBN", "VSSA", True),
+    ("n", "TA", 2, 1, "SA", "VBN", "VSSA", True),
+    ("n", "MT", 6, 1, "PTAIL", "VBN", "VSSA", True),
+    ("n", "MT", 6, 1, "PTAIL", "VBN", "VSSA", True),
+    ("n", "MT", 6, 1, "PTAIL", "VBN", "VSSA", True),
+    ("n", "MT", 6, 1, "PTAIL", "VBN", "VSSA", True),
+    ("n", "TB", 2, 1, "SB", "VBN", "VSSA", True),
     ("n", "TB", 2, 1, "SB", "VBN", "VSSA", True),
     ("ptap", "VSSA"),
 ]
 
+# Preamplifier outputs lowest in the pair channels, split by the tap rail
+PAIR_TRACKS = ["PREN", "VSSA", "PREP"]
+
 # loads either side of the degeneration resistor, dummies at both ends
 RESISTORS = [
-    ("r", "DL", 26, "VSSA", "VSSA"),
-    ("r", "RP", 26, "VDDA", "PREP"),
-    ("r", "RD", 27.7, "SA", "SB"),
-    ("r", "RN", 26, "VDDA", "PREN"),
-    ("r", "DR", 26, "VSSA", "VSSA"),
+    ("r", "DL", 12.43, "VSSA", "VSSA"),
+    ("r", "RP", 12.43, "PREP", "VDDA"),
+    ("r", "RD", 13.28, "SA", "SB"),
+    ("r", "RN", 12.43, "PREN", "VDDA"),
+    ("r", "DR", 12.43, "VSSA", "VSSA"),
 ]
 
 # Mirrored about its centre, with the clocked tail split in two and a
@@ -486,8 +491,12 @@ TRUNKS = [
     "LATCH", "ARM_CAL", "ARM_A", "ARM_B", "ARM_C", "ARM_D", "CLRC", "CLR", "PCHG", "PDMP", "RSTI",
     "CD1", "CD0", "D1_A", "D0_A", "D1_B", "D0_B", "D1_C", "D0_C", "D1_D", "D0_D",
     "VREFP", "VREFN", "VCM", "INTP", "INTN", "VSSA",
-    "INP", "INN", "PTAIL", "SA", "SB", "VBN", "PREP", "PREN", "VDDA", "CP", "CN",
+    "INP", "INN", "PTAIL", "SA", "SB", "VBN", "PREP", "VDDA", "PREN", "CP", "CN",
 ]
+
+# The loads row is turned over above the comparator, so that the output
+# heads of the loads and the comparator gates share one short channel.
+MIRRORED = ["cicar_slice_loads"]
 
 # ----------------------------------------------------------------------
 # Integrator capacitors
@@ -572,10 +581,10 @@ def build():
     rows = [
         ("cicar_slice_integrator", INTEGRATOR, INTEGRATOR_TRACKS, True),
         ("cicar_slice_tails", TAILS, (), True),
-        ("cicar_slice_pair_low", PAIR_LOW, (), True),
-        ("cicar_slice_pair_high", PAIR_HIGH, (), True),
-        ("cicar_slice_loads", RESISTORS, (), True),
+        ("cicar_slice_pair_low", PAIR_LOW, PAIR_TRACKS, True),
+        ("cicar_slice_pair_high", PAIR_HIGH, PAIR_TRACKS, True),
         ("cicar_slice_comparator", COMPARATOR, COMPARATOR_TRACKS, False),
+        ("cicar_slice_loads", RESISTORS, (), True),
     ]
 
     # nets seen by more than one row, and ports, get trunks
@@ -609,9 +618,17 @@ def build():
     row_width = 0.0
     for name, items, order, auto_taps in rows:
         cell, width, height, track = draw_row(name, items, trunks, order, auto_taps)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x_rows, y)))
-        join(y, track, {})
-        y += height + 0.6
+        if name in MIRRORED:
+            # channel at the bottom, facing the comparator's
+            box_y = cell.dbbox()
+            base = y - box_y.bottom + 0.6 + box_y.top
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(x_rows, base))))
+            join(base, [(net, -ty) for net, ty in track], {})
+            y = base - box_y.bottom + 0.6
+        else:
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x_rows, y)))
+            join(y, track, {})
+            y += height + 0.6
         row_width = max(row_width, width)
     for arm, clear, d1, d0 in LATCHES:
         top.insert(db.DCellInstArray(latch_cell.cell_index(), db.DTrans(x_rows, y)))

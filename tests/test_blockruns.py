@@ -7,9 +7,13 @@ from pathlib import Path
 import pytest
 
 from cicar.blockruns import (
+    DECISION_DELAY,
     DUMP_START,
     FORCED_INPUT,
+    OPEN_DELAY,
+    OPEN_WIDTH,
     PACKETS,
+    SHIFT_SPAN,
     WIDE_SPAN,
     SLICE,
     comparator_figures,
@@ -18,12 +22,17 @@ from cicar.blockruns import (
     interpolate,
     preamp_figures,
     read_figures,
+    read_shift,
     root_sum_square,
+    shift_deck,
+    shift_figures,
+    shift_fires,
+    shift_saves,
     slice_figures,
     slice_schedule,
     slice_saves,
 )
-from cicar.calibration import PERIOD, fire_time, waveforms
+from cicar.calibration import COUPLING, PERIOD, fire_time, waveforms
 from cicar.deckrun import BenchError
 from cicar.trip import TripError
 
@@ -203,6 +212,147 @@ def test_slice_figures_missing_waveform_fails():
 def test_slice_figures_garbled_table_fails():
     with pytest.raises(TripError, match="blockruns_slice_garbled.dat:3: 15 columns"):
         waveforms(CASES / "blockruns_slice_garbled.dat", slice_saves())
+
+
+# ---- conversion shift run -------------------------------------------------
+
+def synthetic_shift(fire_trip, conversion_trip, centre=0.0, residue=0.4e-3, kick=1.5e-3):
+    """Waveforms of an ideal comparator over the shift run's schedule.
+
+    The series ramp runs as in the deck. While the top plates are open they
+    add residue to the input, and the comparator decides at R1 against
+    fire_trip and at R2 against conversion_trip. CP or CN is high from 0.5
+    to 3.9 ns after each LATCH edge, and both are low in precharge. Kickback
+    adds kick to the input while LATCH is high.
+    """
+    fires = shift_fires()
+
+    def ramp(time):
+        share = min(max((time - fires[0]) / (fires[-1] - fires[0]), 0.0), 1.0)
+        return centre - SHIFT_SPAN + 2 * SHIFT_SPAN * share
+
+    values = {name: [] for name in shift_saves()}
+    times = []
+    time = 0.0
+    while time <= fires[-1] + PERIOD:
+        start = fires[0] + math.floor((time - fires[0]) / PERIOD) * PERIOD
+        since = time - start
+        opened = OPEN_DELAY + 0.2e-9 <= since < OPEN_DELAY + OPEN_WIDTH
+        if since < OPEN_DELAY:
+            edge, trip, held = start, fire_trip, ramp(start)
+        else:
+            edge = start + OPEN_DELAY + DECISION_DELAY
+            trip, held = conversion_trip, ramp(edge) + residue
+        decided = edge + 0.5e-9 <= time <= edge + 3.9e-9
+        evaluating = edge <= time <= edge + 3.9e-9
+        row = {
+            f"v(x{SLICE}.xs.cp)": VDD if decided and held > trip else 0.0,
+            f"v(x{SLICE}.xs.cn)": VDD if decided and held <= trip else 0.0,
+            f"v(x{SLICE}.inps)": 0.9 + ramp(time) + (residue if opened else 0.0)
+                                 + (kick if evaluating else 0.0),
+            f"v(x{SLICE}.xn)": 0.9,
+        }
+        for name in values:
+            values[name].append(row[name])
+        times.append(time)
+        time += STEP
+    return times, values
+
+
+def test_shift_figures_conversion_below_the_fire():
+    figures = shift_figures(*synthetic_shift(1.1e-3, -1.9e-3), VDD / 2)
+    assert figures["fire_v"] == pytest.approx(1.1e-3, abs=0.15e-3)
+    assert figures["conversion_v"] == pytest.approx(-1.9e-3, abs=0.15e-3)
+    assert figures["shift_v"] == pytest.approx(-3e-3, abs=0.3e-3)
+
+
+def test_shift_figures_conversion_above_the_fire():
+    figures = shift_figures(*synthetic_shift(-2.0e-3, -0.5e-3, centre=-1e-3), VDD / 2)
+    assert figures["shift_v"] == pytest.approx(1.5e-3, abs=0.3e-3)
+
+
+def test_shift_figures_far_centre():
+    figures = shift_figures(*synthetic_shift(14.3e-3, 17.1e-3, centre=15e-3), VDD / 2)
+    assert figures["fire_v"] == pytest.approx(14.3e-3, abs=0.15e-3)
+    assert figures["shift_v"] == pytest.approx(2.8e-3, abs=0.3e-3)
+
+
+@pytest.mark.parametrize("fire, conversion, stream", [
+    (1e-3, 5.5e-3, "R2"),
+    (-5.5e-3, 0.0, "R1"),
+])
+def test_shift_figures_trip_outside_the_ramp_fails(fire, conversion, stream):
+    with pytest.raises(TripError, match=f"{stream} decisions: no decision change"):
+        shift_figures(*synthetic_shift(fire, conversion), VDD / 2)
+
+
+def test_shift_figures_missing_waveform_fails():
+    times, values = synthetic_shift(0.0, 0.0)
+    del values[f"v(x{SLICE}.xs.cn)"]
+    with pytest.raises(TripError, match=r"no waveform of v\(xs.xs.cn\)"):
+        shift_figures(times, values, VDD / 2)
+
+
+def test_shift_figures_nothing_decided_fails():
+    times, values = synthetic_shift(0.0, 0.0)
+    values[f"v(x{SLICE}.xs.cp)"] = [0.0] * len(times)
+    values[f"v(x{SLICE}.xs.cn)"] = [0.0] * len(times)
+    with pytest.raises(TripError, match="R1 decisions: .*no fire decided"):
+        shift_figures(times, values, VDD / 2)
+
+
+def test_read_shift_garbled_table_fails():
+    with pytest.raises(TripError, match="blockruns_shift_garbled.dat:3"):
+        read_shift(CASES / "blockruns_shift_garbled.dat", VDD / 2)
+
+
+def pulse_levels(line):
+    """Initial and pulsed values, delay, edges and width of a PULSE source."""
+    fields = line[line.index("PULSE(") + 6:line.rindex(")")].split()
+    return fields[0], fields[1], [float(field) for field in fields[2:]]
+
+
+def test_shift_deck_swing_and_timing():
+    text = shift_deck("* shift", [], "shift.dat", 2e-3)
+    lines = {line.split()[0]: line for line in text.splitlines() if line[:1] == "V"}
+    steps = {}
+    for name in (f"VBP{SLICE}", f"VBN{SLICE}"):
+        initial, pulsed, (delay, rise, fall, width, period) = pulse_levels(lines[name])
+        assert initial == "{vcm}" and pulsed.startswith("{vcm")
+        steps[name] = float(pulsed[4:-1])
+        # F1 at 44 ns, the swing from 45 ns, back at VCM by 46.3 ns
+        assert delay == pytest.approx(45e-9)
+        assert rise == fall == pytest.approx(0.3e-9)
+        assert delay + rise + width + fall == pytest.approx(46.3e-9)
+        assert period == pytest.approx(PERIOD)
+    top_p, top_n = (COUPLING * step for step in steps.values())
+    assert top_p - top_n == pytest.approx(125e-3, abs=1e-6)
+    assert (top_p + top_n) / 2 == pytest.approx(-11e-3, abs=1e-6)
+
+    _, _, (delay, _, _, width, period) = pulse_levels(lines["VCLK"])
+    assert delay == pytest.approx(fire_time(-2)) and period == pytest.approx(PERIOD / 2)
+    initial, low, (delay, _, _, width, period) = pulse_levels(lines["VSMP"])
+    assert (initial, low) == ("{vdd}", "0")
+    assert delay == pytest.approx(fire_time(-2) + 4e-9) and period == pytest.approx(PERIOD)
+    assert delay + width == pytest.approx(fire_time(-2) + 12e-9, abs=0.2e-9)
+
+    ramp = lines["VRMP"]
+    points = ramp[ramp.index("PWL(") + 4:ramp.rindex(")")].split()
+    assert [float(value) for value in points[1::2]] == pytest.approx([-3e-3, -3e-3, 7e-3])
+    assert float(points[2]) == pytest.approx(shift_fires()[0])
+    assert float(points[4]) == pytest.approx(shift_fires()[-1])
+
+    # 1 ns steps move the R2 trip by more than the shift at ss
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[1]) <= 0.1e-9
+    assert ".option method=gear" in text
+
+
+def test_shift_fires_step_the_ramp_finely():
+    fires = shift_fires()
+    assert 2 * SHIFT_SPAN / (len(fires) - 1) <= 0.25e-3
+    assert SHIFT_SPAN >= 4.5e-3
+    assert fires[1] - fires[0] == pytest.approx(PERIOD)
 
 
 # ---- preamp and comparator logs -------------------------------------------

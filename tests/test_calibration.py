@@ -5,7 +5,10 @@ from pathlib import Path
 
 import pytest
 
+from cicar import blockruns, calibration
 from cicar.calibration import (
+    CAL_FIRES,
+    COARSE_DECISIONS,
     PERIOD,
     clear_time,
     deck,
@@ -16,6 +19,7 @@ from cicar.calibration import (
     stream,
     waveforms,
 )
+from cicar.model import SliceParameters, calibrate
 from cicar.trip import TripError, both_set_count
 
 CASES = Path(__file__).parent / "cases"
@@ -249,3 +253,37 @@ def test_stream_reads_coarse_decisions():
         low.append(level[1])
     assert stream(times, high, low, 0, 6, VDD / 2, 3) == expected
     assert stream(times, high, low, 0, 6, VDD / 2) != expected
+
+
+# ---- model figures -----------------------------------------------------
+
+def model_figures(monkeypatch, capsys, shift):
+    parameters = SliceParameters(2.3e-3, 0.0, [0.0075, 0.0149, 0.0222],
+                                 [(-0.8, -0.12), (0.0, 0.0), (0.8, 0.12)], 0.0, shift)
+    monkeypatch.setattr(calibration, "setup", lambda: ("work", 1.8, []))
+    monkeypatch.setattr(blockruns, "model_parameters", lambda *args, **kwargs: parameters)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert main([]) == 0
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    result = calibrate(parameters, decisions=CAL_FIRES, forced_v=0.0, seed=1,
+                       coarse=COARSE_DECISIONS)
+    return figures, result.offset_v
+
+
+def test_model_offset_is_taken_at_the_conversion_decisions(monkeypatch, capsys):
+    figures, fire = model_figures(monkeypatch, capsys, 0.6e-3)
+    shifted, _ = model_figures(monkeypatch, capsys, -0.6e-3)
+    # the residual and the shift differ in sign in one of the two cases
+    assert fire != 0
+    assert figures["offset_fire_mv"] == pytest.approx(abs(fire) * 1e3, abs=1e-4)
+    assert figures["shift_mv"] == pytest.approx(0.6, abs=1e-4)
+    assert shifted["shift_mv"] == pytest.approx(-0.6, abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx(abs(fire * 1e3 + 0.6), abs=1e-4)
+    assert shifted["offset_mv"] == pytest.approx(abs(fire * 1e3 - 0.6), abs=1e-4)
+    assert shifted["offset_fire_mv"] == figures["offset_fire_mv"]
+    for name in ("raw_offset_mv", "hysteresis_mv", "step_uv", "noise_uv"):
+        assert name in figures

@@ -51,9 +51,9 @@ def geometry(tmp_path):
     return read_network(path)
 
 
-def ideal_slice(noise=0.0, offset=0.0, hysteresis=0.0):
+def ideal_slice(noise=0.0, offset=0.0, hysteresis=0.0, shift=0.0):
     return SliceParameters(offset, hysteresis, [0.0075, 0.0149, 0.0222],
-                           [(-0.8, -0.12), (0.0, 0.0), (0.8, 0.12)], noise)
+                           [(-0.8, -0.12), (0.0, 0.0), (0.8, 0.12)], noise, shift)
 
 
 def converter(geometry, parasitic_y, rng=None, slices=None):
@@ -151,6 +151,21 @@ def test_offset_sign_moves_codes_down(geometry):
     assert adc.convert(-0.8 + 100.5 * LSB) in (98, 99)
 
 
+def test_shift_moves_a_code_exactly_past_its_edge(geometry):
+    # 0.4 LSB above the edge of code 100, which the comparators see as margin
+    edge = -0.8 + 100 * LSB
+    margin = converter(geometry, design_parasitic()).tables[0][1] / 2 * 0.4 * LSB
+    for scale, code in ((0.8, 100), (1.2, 99), (-1.2, 100)):
+        slices = [ideal_slice(shift=scale * margin)] * 3
+        adc = converter(geometry, design_parasitic(), slices=slices)
+        assert adc.convert(edge + 0.4 * LSB) == code, scale
+    # and 0.4 LSB below it, where only a negative shift moves the code
+    for scale, code in ((-0.8, 99), (-1.2, 100), (1.2, 99)):
+        slices = [ideal_slice(shift=scale * margin)] * 3
+        adc = converter(geometry, design_parasitic(), slices=slices)
+        assert adc.convert(edge - 0.4 * LSB) == code, scale
+
+
 def test_ideal_code():
     assert ideal_code(-0.8 + 0.5 * LSB) == 0
     assert ideal_code(0.0) == 128
@@ -193,6 +208,27 @@ def test_loop_follows_forced_input():
     assert abs(result.offset_v) < 1.2e-3
     assert 16 <= result.first_alternation <= 22
     assert result.decisions[0] == 1
+
+
+def test_shift_moves_the_conversion_offset_only():
+    plain = calibrate(ideal_slice(offset=5e-3), 128)
+    for shift in (3e-3, -3e-3):
+        shifted = calibrate(ideal_slice(offset=5e-3, shift=shift), 128)
+        assert shifted.decisions == plain.decisions
+        assert shifted.offset_v == plain.offset_v
+        assert shifted.trace == plain.trace
+        assert shifted.conversion_offset_v == pytest.approx(plain.offset_v + shift, abs=1e-12)
+    assert plain.conversion_offset_v == plain.offset_v
+
+
+def test_fire_and_conversion_decisions_use_their_own_trips():
+    comparator = Comparator(ideal_slice(offset=1e-3, shift=3e-3))
+    assert comparator.trip() == pytest.approx(1e-3)
+    assert comparator.conversion_trip() == pytest.approx(4e-3)
+    assert comparator.decide(2e-3, fire=True) == 1
+    assert comparator.decide(2e-3) == -1
+    assert comparator.decide(4.5e-3) == 1
+    assert comparator.calibrate_once(2e-3) == 1
 
 
 def test_wrong_sign_loop_is_refused():

@@ -70,3 +70,45 @@ CW0C D0C VSS 50f
 CW1D D1D VSS 50f
 CW0D D0D VSS 50f
 .ends slice_fixture
+
+* ---- slice with a ramped series source ---------------------------------
+* As slice_fixture, with the series source following VRAMP against VSS, so
+* that one run can sweep the input while the top plates are shorted. The
+* VCVS works in this fixture but broke a whole-core testbench, so it is
+* kept out of the core's decks.
+.subckt slice_fixture_ramp LATCH ARMCAL ARMA PCHG PDMP CLRC CLR RSTI SAMPT BPP BPN
++ VBN VREFP VREFN VCM Q1A Q0A VDDA VDDD VSS VRAMP
+XS INPS XN VBN LATCH ARMA VSS VSS VSS ARMCAL CLR CLRC PCHG PDMP RSTI VREFP VREFN VCM
++ D1A D0A D1B D0B D1C D0C D1D D0D VDDA VSS cicar_slice
+
+* top-plate nodes
+RBP BPP BPPI 50
+RBN BPN BPNI 50
+XCXP XP BPPI  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXN XN BPNI  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XTSP XP VCM TOPG VSS cicar_topsw
+XTSN XN VCM TOPG VSS cicar_topsw
+XTD  SAMPT TOPG VCM VDDA VSS cicar_topdrv
+* the other ten switches of the core and the route
+CTG  TOPG VSS 120f
+EOFF INPS XP VRAMP VSS 1
+
+* latch buffers
+XL1A D1A Q1A VDDD VSS cicar_buf
+XL0A D0A Q0A VDDD VSS cicar_buf
+XL1B D1B Q1B VDDD VSS cicar_buf
+XL0B D0B Q0B VDDD VSS cicar_buf
+XL1C D1C Q1C VDDD VSS cicar_buf
+XL0C D0C Q0C VDDD VSS cicar_buf
+XL1D D1D Q1D VDDD VSS cicar_buf
+XL0D D0D Q0D VDDD VSS cicar_buf
+* wire estimates, latch to buffer
+CW1A D1A VSS 50f
+CW0A D0A VSS 50f
+CW1B D1B VSS 50f
+CW0B D0B VSS 50f
+CW1C D1C VSS 50f
+CW0C D0C VSS 50f
+CW1D D1D VSS 50f
+CW0D D0D VSS 50f
+.ends slice_fixture_ramp

@@ -17,8 +17,10 @@ from cicar.calibration import (
     CHARGE_START,
     CHARGE_WIDTH,
     CLEAR_START,
+    COUPLING,
     DUMP_START,
     FIRST_EDGE,
+    INPUT_LEAD,
     PERIOD,
     bottom_plates,
     fire_time,
@@ -31,7 +33,7 @@ from cicar.calibration import (
     waveforms,
 )
 from cicar.deckrun import BenchError, defined_subckts, simulate
-from cicar.trip import TripError, sample_at
+from cicar.trip import TripError, decisions_from_levels, sample_at, trip_point
 
 # ----------------------------------------------------------------------
 # Slice run
@@ -46,6 +48,26 @@ FORCED_INPUT = 30e-3      # well above any trip the ramps can find
 WIDE_FORCED_INPUT = 60e-3
 READ_BEFORE = 0.5e-9      # integrator read this long before each dump
 SLICE = "s"
+
+# ----------------------------------------------------------------------
+# Conversion shift run
+# ----------------------------------------------------------------------
+
+OPEN_DELAY = 4e-9         # F1 after the fire R1
+DECISION_DELAY = 4e-9     # R2 after F1
+OPEN_WIDTH = 8e-9         # top plates open from F1 to F2
+SHIFT_SPAN = 5e-3         # series ramp, each side of the raw offset
+SHIFT_STEP = 0.2e-3       # series ramp per period
+SHIFT_WARMUP = 2          # periods on the ramp's low end, not read
+STROBE_DELAY = 3.5e-9     # CP and CN read after each LATCH edge
+SHIFT_MAX_STEP = 50e-12
+
+# swing bounds the step-a swing of the whole core at ss
+SWING_DIFFERENTIAL = 125e-3   # top plates, P minus N
+SWING_COMMON = -11e-3         # top plates, against VCM
+SWING_START = 1.0e-9          # after F1
+SWING_END = 2.3e-9            # after F1, back at VCM
+SWING_EDGE = 0.3e-9
 
 # ----------------------------------------------------------------------
 # Preamplifier and comparator runs
@@ -161,6 +183,28 @@ def slice_schedule(span=RAMP_SPAN):
     return ramps, forced
 
 
+SUPPLIES = [
+    "",
+    "* supplies and references",
+    "VDDA vdda 0 {vdd}",
+    "VDDB vddb 0 {vdd}",
+    "VDDD vddd 0 {vdd}",
+    "VRP vrp 0 {vrefp}",
+    "VRN vrn 0 {vrefn}",
+    "VCMS vcms 0 {vcm}",
+    "RRP vrp vrefp 10",
+    "RRN vrn vrefn 10",
+    "RCM vcms vcm 10",
+    "",
+    "* bias",
+    "VEN enraw 0 {vdd}",
+    "XBEN enraw 0 0 vddd vddd biasen sky130_fd_sc_hd__buf_1",
+    "XBIA biasen vbn vddb 0 cicar_bias",
+    "* wire estimate, VBN to three slices",
+    "CVBN vbn 0 30f",
+]
+
+
 def slice_deck(title, include_lines, data_file, save, span=RAMP_SPAN):
     ramps, forced = slice_schedule(span)
     first_packet = forced[0]
@@ -168,25 +212,7 @@ def slice_deck(title, include_lines, data_file, save, span=RAMP_SPAN):
     release = fire_time(first_packet) + 2e-9
     select = fire_time(first_packet) - 3e-9
     start = fire_time(FIRST_FIRE)
-    lines = [title] + include_lines + [
-        "",
-        "* supplies and references",
-        "VDDA vdda 0 {vdd}",
-        "VDDB vddb 0 {vdd}",
-        "VDDD vddd 0 {vdd}",
-        "VRP vrp 0 {vrefp}",
-        "VRN vrn 0 {vrefn}",
-        "VCMS vcms 0 {vcm}",
-        "RRP vrp vrefp 10",
-        "RRN vrn vrefn 10",
-        "RCM vcms vcm 10",
-        "",
-        "* bias",
-        "VEN enraw 0 {vdd}",
-        "XBEN enraw 0 0 vddd vddd biasen sky130_fd_sc_hd__buf_1",
-        "XBIA biasen vbn vddb 0 cicar_bias",
-        "* wire estimate, VBN to three slices",
-        "CVBN vbn 0 30f",
+    lines = [title] + include_lines + SUPPLIES + [
         "",
         "* clock and phases",
         f"VCLK clk 0 PULSE(0 {{vdd}} {FIRST_EDGE:.6g} 100p 100p 3.9n {PERIOD:.6g})",
@@ -294,6 +320,127 @@ def slice_figures(times, values, threshold, span=RAMP_SPAN):
         "integrator_v": [value - reads[0] for value in reads[1:]],
         "integrator_reset_v": reads[0],
     }
+
+
+# ----------------------------------------------------------------------
+# Slice: threshold shift from the fire to a conversion decision
+# ----------------------------------------------------------------------
+
+def shift_fires():
+    """LATCH edges R1 of the periods read, one per ramp point."""
+    count = round(2 * SHIFT_SPAN / SHIFT_STEP) + 1
+    return [FIRST_EDGE + (SHIFT_WARMUP + k) * PERIOD for k in range(count)]
+
+
+def decision_edges(fires):
+    """LATCH edges R2, one conversion decision after each fire."""
+    return [fire + OPEN_DELAY + DECISION_DELAY for fire in fires]
+
+
+def shift_saves():
+    return [f"v(x{SLICE}.xs.cp)", f"v(x{SLICE}.xs.cn)", f"v(x{SLICE}.inps)", f"v(x{SLICE}.xn)"]
+
+
+def shift_deck(title, include_lines, data_file, centre):
+    fires = shift_fires()
+    low, high = centre - SHIFT_SPAN, centre + SHIFT_SPAN
+    opening = FIRST_EDGE + OPEN_DELAY
+    flat = SWING_END - SWING_START - 2 * SWING_EDGE
+    lines = [title] + include_lines + SUPPLIES + [
+        "",
+        "* LATCH fires at R1 and R2 of every period; the top plates open from F1 to F2",
+        f"VCLK clk 0 PULSE(0 {{vdd}} {FIRST_EDGE:.6g} 1e-10 1e-10 3.9e-09 {PERIOD / 2:.6g})",
+        f"VSMP samp 0 PULSE({{vdd}} 0 {opening:.6g} 1e-10 1e-10 {OPEN_WIDTH - 0.1e-9:.6g}"
+        f" {PERIOD:.6g})",
+        "",
+        "* swing on the bottom plates after each F1",
+    ]
+    for source, node, sign in (("VBP", "bpp", 1), ("VBN", "bpn", -1)):
+        step = (sign * SWING_DIFFERENTIAL / 2 + SWING_COMMON) / COUPLING
+        lines.append(
+            f"{source}{SLICE} {node}{SLICE} 0 PULSE({{vcm}} {{vcm{step:+.6g}}}"
+            f" {opening + SWING_START:.6g} {SWING_EDGE:.6g} {SWING_EDGE:.6g} {flat:.6g}"
+            f" {PERIOD:.6g})")
+    lines += [
+        "",
+        "* series ramp, held at its ends",
+        "VRMP ramp 0 " + pwl([(0, f"{low:.6g}"), (fires[0], f"{low:.6g}"),
+                              (fires[-1], f"{high:.6g}")]),
+        "",
+        "* The cal latch and latch A stay clear and the integrator in reset, and",
+        "* the comparator outputs are read directly.",
+        "XC clk 0 0 0 0 0 vddd samp latch armcal arma pchg pdmp clrc clr rsti sampt vddd 0"
+        " slice_controls",
+        f"X{SLICE} latch armcal arma pchg pdmp clrc clr rsti sampt bpp{SLICE} bpn{SLICE}"
+        f" vbn vrefp vrefn vcm q1{SLICE} q0{SLICE} vdda vddd 0 ramp slice_fixture_ramp",
+        "",
+        "* Gear integration with steps of at most 50 ps. With 1 ns steps the R2 trip",
+        "* moves by up to 1 mV at ss, several times the shift, while 50 ps and",
+        "* tighter settings agree to within the ramp's step.",
+        ".option method=gear reltol=3e-4",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(shift_saves()),
+        f"tran {SHIFT_MAX_STEP:.6g} {fires[-1] + PERIOD:.6g}",
+        f"wrdata {data_file} " + " ".join(shift_saves()),
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def decision_trip(times, values, edges, threshold, name):
+    """Input at which the comparator's decisions at the given LATCH edges change sign."""
+    high, low, positive, negative = (values[save] for save in shift_saves())
+    strobes = [edge + STROBE_DELAY for edge in edges]
+    reads = [edge - INPUT_LEAD for edge in edges]
+    try:
+        decisions = decisions_from_levels([sample_at(times, high, when) for when in strobes],
+                                          [sample_at(times, low, when) for when in strobes],
+                                          threshold, undecided=True)
+        inputs = [sample_at(times, positive, when) - sample_at(times, negative, when)
+                  for when in reads]
+        return trip_point(inputs, decisions)
+    except TripError as error:
+        raise TripError(f"{name} decisions: {error}") from error
+
+
+def shift_figures(times, values, threshold):
+    """Fire and conversion trips of one shift run from its saved waveforms.
+
+    The fire trip is the input at which the decisions at R1 change sign, the
+    top plates shorted. The conversion trip is the same at R2, after the top
+    plates have opened at F1 and carried the swing. Both are read as
+    v(inps) - v(xn) just before their edge, so the charge the switches inject
+    at F1 is part of the input, not of the shift.
+    """
+    missing = [name for name in shift_saves() if name not in values]
+    if missing:
+        raise TripError(f"no waveform of {', '.join(missing)}")
+    fires = shift_fires()
+    fire = decision_trip(times, values, fires, threshold, "R1")
+    conversion = decision_trip(times, values, decision_edges(fires), threshold, "R2")
+    return {"fire_v": fire, "conversion_v": conversion, "shift_v": conversion - fire}
+
+
+def conversion_shift(workdir, vdd, include_lines, centre, tag="conversion_shift"):
+    """Trip at the fire, at a conversion decision and their difference, in V.
+
+    centre: the slice's raw offset, from slice_parameters. A trip outside
+    SHIFT_SPAN of it raises TripError.
+    """
+    simulate(workdir, tag, shift_deck(f"* CICAR conversion shift, {tag}", include_lines,
+                                      f"{tag}.dat", centre))
+    return read_shift(Path(workdir) / f"{tag}.dat", vdd / 2)
+
+
+def read_shift(path, threshold):
+    """Figures of a shift run from its wrdata table; see shift_figures."""
+    times, values = waveforms(path, shift_saves())
+    return shift_figures(times, values, threshold)
 
 
 # ----------------------------------------------------------------------
@@ -557,7 +704,7 @@ def setup():
 
 
 def model_parameters(workdir, vdd, include_lines, tag="blocks"):
-    """Slice, preamp and comparator runs at the corner, as SliceParameters.
+    """Slice, shift, preamp and comparator runs at the corner, as SliceParameters.
 
     include_lines: the slice deck's, from setup.
     tag: first part of the deck names, so that runs in one folder differ.
@@ -572,6 +719,7 @@ def model_parameters(workdir, vdd, include_lines, tag="blocks"):
     kit = str(Path(workdir) / "kit_cells.spice")
 
     trips = slice_parameters(workdir, vdd, include_lines, f"{tag}_slice")
+    shift = conversion_shift(workdir, vdd, include_lines, trips["offset_v"], f"{tag}_shift")
     # The aux curve, gain and noise come from the schematic preamp with this
     # sample's draw: the extracted slice runs its loads 5.5 percent high.
     block_lines = block_includes(str(Path.cwd()), header, netlist, kit, PREAMP_CELLS)
@@ -582,6 +730,8 @@ def model_parameters(workdir, vdd, include_lines, tag="blocks"):
 
     print(f"note: slice trips {trips['rising_v'] * 1e3:.3f} mV rising, "
           f"{trips['falling_v'] * 1e3:.3f} mV falling (extracted slice, integrator in reset)")
+    print(f"note: comparator trips {shift['fire_v'] * 1e3:.3f} mV at the fire R1, "
+          f"{shift['conversion_v'] * 1e3:.3f} mV at R2 after the swing (extracted slice)")
     print("note: integrator after packets 1 to {}: {} mV, {:.3f} mV at release".format(
         PACKETS, " ".join(f"{value * 1e3:.3f}" for value in trips["integrator_v"]),
         trips["integrator_reset_v"] * 1e3))
@@ -598,4 +748,5 @@ def model_parameters(workdir, vdd, include_lines, tag="blocks"):
         integrator_v=trips["integrator_v"],
         aux_curve=preamp["aux_curve"],
         noise_v=noise,
+        shift_v=shift["shift_v"],
     )

@@ -7,7 +7,12 @@ Each mismatch sample runs the block runs of cicar.blockruns (the extracted
 slice, the schematic preamp and the comparator, all with the sample's
 draw), and the model calibrates that slice for 128 decisions from a
 mid-rail integrator reset, the first 32 of them coarse as in the converter.
-The figure is the model's offset left after the last decision.
+The loop nulls the trip at the calibration fire, where the top plates are
+shorted. A conversion decision follows the opening of the top plates at F1
+and their step-a swing, and a block run measures by how much its trip
+differs (the shift). The figure is the offset at the conversion decisions
+after the last calibration decision, which is the fire residual plus the
+shift.
 
 With ``--closed-loop`` the transistor slice runs the same 128 decisions
 itself instead. A coarse decision takes two periods here, because its
@@ -397,7 +402,9 @@ def run_model():
     print(f"hysteresis_mv = {parameters.hysteresis_v * 1e3:.4f}")
     print(f"step_uv = {step * 1e6:.2f}")
     print(f"noise_uv = {parameters.noise_v * 1e6:.1f}")
-    print(f"offset_mv = {abs(result.offset_v) * 1e3:.4f}")
+    print(f"offset_fire_mv = {abs(result.offset_v) * 1e3:.4f}")
+    print(f"shift_mv = {parameters.shift_v * 1e3:.4f}")
+    print(f"offset_mv = {abs(result.conversion_offset_v) * 1e3:.4f}")
 
 
 def main(argv=None):

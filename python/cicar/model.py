@@ -265,6 +265,7 @@ class SliceParameters:
     integrator_v: list
     aux_curve: list
     noise_v: float
+    shift_v: float = 0.0      # conversion decision's trip less the fire's
 
 
 class Integrator:
@@ -317,7 +318,12 @@ class AuxCurve:
 
 
 class Comparator:
-    """Slice at the comparator input: raw offset, aux correction, hysteresis, noise."""
+    """Slice at the comparator input: raw offset, aux correction, hysteresis, noise.
+
+    The calibration fire decides with the top plates shorted, and the loop
+    nulls that trip. A conversion decision follows the swing of the top
+    plates after F1 and trips shift_v higher.
+    """
 
     def __init__(self, parameters, rng=None):
         self.parameters = parameters
@@ -332,15 +338,20 @@ class Comparator:
     def trip(self):
         return self.parameters.offset_v + self.aux(self.integrator.value)
 
-    def decide(self, value):
+    def conversion_trip(self):
+        return self.trip() + self.parameters.shift_v
+
+    def decide(self, value, fire=False):
+        """Conversion decision on value, or with fire the calibration fire's."""
         noise = self.rng.normal() * self.parameters.noise_v if self.rng is not None else 0.0
-        threshold = self.trip() - self.parameters.hysteresis_v * self.last
+        trip = self.trip() if fire else self.conversion_trip()
+        threshold = trip - self.parameters.hysteresis_v * self.last
         decision = 1 if value + noise > threshold else -1
         self.last = decision
         return decision
 
     def calibrate_once(self, forced_v=0.0, packets=1):
-        decision = self.decide(forced_v)
+        decision = self.decide(forced_v, fire=True)
         for _ in range(packets):
             self.integrator.step(decision)
         return decision
@@ -348,10 +359,11 @@ class Comparator:
 
 @dataclass
 class CalibrationResult:
-    offset_v: float
+    offset_v: float           # at the fire, which the loop nulls
+    conversion_offset_v: float
     decisions: list
     first_alternation: int
-    trace: list               # offset after each decision
+    trace: list               # fire offset after each decision
 
 
 def calibrate(parameters, decisions=128, forced_v=0.0, seed=1, coarse=0):
@@ -369,7 +381,8 @@ def calibrate(parameters, decisions=128, forced_v=0.0, seed=1, coarse=0):
         trace.append(comparator.trip() - forced_v)
     change = next((index + 1 for index in range(1, len(stream)) if stream[index] != stream[index - 1]),
                   len(stream) + 1)
-    return CalibrationResult(comparator.trip() - forced_v, stream, change, trace)
+    return CalibrationResult(comparator.trip() - forced_v, comparator.conversion_trip() - forced_v,
+                             stream, change, trace)
 
 
 class Converter:

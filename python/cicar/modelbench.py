@@ -202,7 +202,8 @@ class Corner:
         for _ in range(3):
             offset = self.slice.offset_v + (rng.normal() * self.offset_sigma if mismatch else 0.0)
             parameters = SliceParameters(offset, self.slice.hysteresis_v, self.slice.integrator_v,
-                                         self.slice.aux_curve, self.slice.noise_v if noise else 0.0)
+                                         self.slice.aux_curve, self.slice.noise_v if noise else 0.0,
+                                         self.slice.shift_v)
             comparators.append(Comparator(parameters, rng if noise else None))
         converter = Converter(networks, comparators, self.temperature, rng if noise else None, calibration)
         if calibration and settle:
