@@ -154,6 +154,7 @@ are recorded here and in the datasheet.
 | `make records` | model records at tt, ss and ff: 8,192-conversion spectrum, DNL and INL from the code density of 32,768 conversions (worst of 20 draws), SNDR at eight input frequencies up to 0.497 fs, calibration from reset with 20 mV forced | at tt, ss and ff (run started 2026-12-21 at 06:50, 8 cores): spectrum SNDR 48.5, 48.0 and 48.4 dB; DNL at most 0.27, 0.32 and 0.29 LSB and INL at most 0.18, 0.19 and 0.18 LSB; SNDR at least 48.3, 47.8 and 48.3 dB over the eight frequencies (the model has no track bandwidth, so it stays flat); 52, 54 and 48 decisions to 20 mV |
 | `make plots` | the datasheet plots from the tt records and one burst run at tt (needs matplotlib) | doc/model_spectrum.png, doc/model_linearity.png, doc/model_calibration.png, doc/wake_up.png, remade on 2026-12-21 from the records above and a burst run at tt (wake_us 0.1224 us, 20.1 minutes of simulation) |
 | `make calibration-sweep` | the transistor closed loop of the offset record, 10 samples at each corner, 128 decisions and then coarse and fine trip searches (about 280 CPU-minutes) | worst offset 0.64, 0.56 and 0.53 mV at tt, ss and ff, with no failure, in the clean-clone run of 2026-12-20 at 18:49, when CI still ran this loop, with the previous top-plate switch; not run since |
+| `make decision-sweep` | the decision bench at tt, ss and ff, two mismatch samples each (the ss runs are also a CI row) | worst step-a offset after 128 decisions 0.45, 0.29 and 0.22 mV at tt, ss and ff, fire residuals within 0.44 mV, in runs of 2026-12-22 with the present preamplifier, about 56 CPU-minutes a run on 8 cores loaded with 9 simulations; the previous preamplifier read 4.46 and 3.53 mV at ss |
 | `make modes` | mode changes on the whole converter at tt (datasheet section 6) | every case valid or in its defined idle in the run started 2026-12-21 at 06:51: codes 255 and 0 beyond full scale, 0 packets while CAL_EN is low, 0 DVALID after EN falls mid-frame, integrators to -0.023 mV by RST_N with CLK stopped, first good code 0.141 us after RST_N following a 1 us supply ramp; 27.1 and 14.4 minutes of simulation (ngspice elapsed time, 8 cores) |
 | `make flow` | the control through the stock OpenROAD flow on sky130hd (also a CI bench) | 4,695 um2 of standard cells, 416 logic cells, on an 87 x 87 um die; about 5 CPU-minutes |
 
