@@ -116,65 +116,67 @@ ff_low_hot ff      1.62 V  85 C        low
 =============================
 
 The figures below are taken from signoff's specification table of the
-clean-clone run of ``.ci/run`` started on 2026-12-21 at 05:30 (commit
-930396a). Transistor figures come from the whole converter or its blocks
+clean-clone run of ``.ci/run`` started on 2026-12-22 at 06:42 (commit
+d58b635). Transistor figures come from the whole converter or its blocks
 with the three quantizer slices simulated from their extracted layout and
 every other block from its schematic, with nominal devices. Min and max are
 over the tt, ss and ff corners, and typ is tt. Model figures are the
 Python model's, fed by block runs at the same corner.
 
-================================================ ======== ======== ======== ====== ==========================
-Parameter                                        Min      Typ      Max      Unit   Source
-================================================ ======== ======== ======== ====== ==========================
-Resolution                                                8                 bit
-Conversion rate                                           25                MS/s
-SNDR, 64 conversions, fin = 7/64 fs, -0.5 dBFS            49.29             dB     transistors, extracted
-                                                                                   slices, tt only
-SNDR, fin near fs/10, worst of 20 draws          47.80    48.33    48.33    dB     model
-DC levels, worst code error (16 levels)          0        0        1        code   transistors
-Model against transistors, worst code difference 0        0        1        code   model and transistors
-Active power, analog blocks and drivers                   1.44              mW     transistors, tt only
-Power-down current, analog blocks and drivers    0.109    0.140    1.03     uA     transistors
-Wake-up, EN to first code within one code        0.082    0.122    0.123    us     transistors
-Settling, latch edge to 0.5 LSB                  2.54     2.83     3.42     ns     extracted slice,
-                                                                                   schematic networks
-Bias start-up to 5 percent                       47.6     58.3     84.8     ns     transistors
-Correction range, smaller direction              36.9     47.8     58.9     mV     extracted slice
-Offset after calibration, worst of 10 samples    0.80     1.08     1.08     mV     model on extracted-slice
-                                                                                   block runs
-Held correction drift, 100 us at 85 C            0.0008   0.0064   0.0064   mV     extracted slice
-Top-plate residue at the calibration fire        0.0015   0.0033   0.0135   LSB    transistors, core
-Top plates, lowest voltage over a run            0.106    0.126    0.126    V      transistors, core and
-                                                                                   converter
-Top plates, highest voltage over a run           1.679    1.679    1.711    V      transistors, core and
-                                                                                   converter
-Top-plate driver and switches, oxide over VDDA   1.030    1.030    1.065           transistors, core
-================================================ ======== ======== ======== ====== ==========================
+=============================================================================== ======== ======== ======== ====== ==========================
+Parameter                                                                       Min      Typ      Max      Unit   Source
+=============================================================================== ======== ======== ======== ====== ==========================
+Resolution                                                                               8                 bit
+Conversion rate                                                                          25                MS/s
+SNDR, 64 conversions, fin = 7/64 fs, -0.5 dBFS                                           49.14             dB     transistors, extracted
+                                                                                                                  slices, tt only
+SNDR, fin near fs/10, worst of 20 draws                                         48.16    48.70    48.72    dB     model
+DC levels, worst code error (16 levels)                                         0        0        0        code   transistors
+Model against transistors, worst code difference                                0        0        0        code   model and transistors
+Active power, analog blocks and drivers                                                  1.935             mW     transistors, tt only
+Power-down current, analog blocks and drivers                                   0.130    0.163    1.066    uA     transistors
+Wake-up, EN to the first DVALID after which every code is within one code       0.1825   0.1826   0.1827   us     transistors
+Settling, first step-latch output to 0.5 LSB (comparator decision not included) 2.022    2.071    3.239    ns     extracted slice,
+                                                                                                                  schematic networks
+Settling, LATCH edge to 0.5 LSB                                                 3.070    3.548    5.467    ns     extracted slice,
+                                                                                                                  schematic networks
+Bias start-up to 5 percent                                                      48.1     58.9     86.9     ns     transistors
+Correction range, smaller direction                                             28.5     36.9     46.0     mV     extracted slice
+Offset after calibration at the step-a decision, worst of 10 samples            0.67     0.75     0.79     mV     model on extracted-slice
+                                                                                                                  block runs
+Step-a offset after 128 decisions, whole core, worst of two samples at ss                         0.29     mV     transistors, core,
+                                                                                                                  extracted slices
+Held correction drift, 100 us at 85 C                                           0.0017   0.0017   0.0060   mV     extracted slice
+Top-plate residue at the calibration fire                                       0.0014   0.0014   0.0075   LSB    transistors, core
+Top plates, lowest voltage over a run                                           0.097    0.126    0.126    V      transistors, core and
+                                                                                                                  converter
+Top plates, highest voltage over a run                                          1.674    1.674    1.725    V      transistors, core and
+                                                                                                                  converter
+Top-plate driver and switches, oxide over VDDA                                  1.030    1.030    1.066           transistors, core
+=============================================================================== ======== ======== ======== ====== ==========================
 
 In the table the first SNDR line is the transistor record at the typical
 corner alone, because a whole-converter record of 64 conversions is long.
-The model carries SNDR to every corner. The ss corner reads levels 63 and
-127 one code high on transistors (design note 1.9), and the model reads them
-at their ideal codes, so the two differ by one code there. The wake-up line
-reads the codes from EN on, with the previous control.
+The model carries SNDR to every corner. The first settling line is the
+specification's settling row as the settle bench times it, from the first
+step-latch output of each group, so it leaves out the comparator's own
+decision. The second line times the same steps from the LATCH edge, which
+is how the 6 ns of the step budget are counted. The top-plate lines take
+the lower, or the higher, of the residue and dc_levels runs at each corner,
+and the extremes come from the residue run. The step-a offset line is read on the
+whole core with its C-nets, the input on each comparator's step-a threshold
+and one comparator with 15 mV forced (design note 4.6).
 
-The control and the sampling chain changed after that run (section 6). With
-the present design, the burst runs of the main configuration of the
-clean-clone run of 2026-12-21 at 12:01 read the first DVALID after which
-every code is within one code 0.1826, 0.1827 and 0.1825 us after EN at tt,
-ss and ff, and a single sine run at tt (``signoff sim``, 8 cores) reads
-1.404 mW of active power and an SNDR of 48.81 dB. That clean-clone run did
-not end green (README, section 2). The power by
-block at tt is given below, from the same sine run.
+The power by block at tt is given below, from the same sine run.
 
 =============================================== ======== ======
 Block                                           Power    Unit
 =============================================== ======== ======
-Preamplifiers                                   0.431    mW
-Comparators, latches and integrators            0.297    mW
+Preamplifiers                                   0.916    mW
+Comparators, latches and integrators            0.304    mW
 Sampling chain (SAMPLE, SAMPLEB, top plates)    0.149    mW
-Capacitor drivers, done gates, clock drivers    0.488    mW
-Bias                                            0.039    mW
+Capacitor drivers, done gates, clock drivers    0.489    mW
+Bias                                            0.076    mW
 =============================================== ======== ======
 
 The top plates are bounded because nothing on them may conduct. A plate
@@ -190,10 +192,10 @@ give the figures below, from the same run.
 Parameter                                        fs_low_hot ff_low_hot Unit   Source
 ================================================ ========== ========== ====== ==================
 Twelve extreme codes, worst code error           0          0          code   transistors
-Top-plate residue at the calibration fire        0.0118     0.0039     LSB    transistors, core
-Top plates, lowest voltage over a run            0.134      0.136      V      transistors
-Top plates, highest voltage over a run           1.748      1.675      V      transistors
-Top-plate driver and switches, oxide over VDDA   1.043      1.038             transistors, core
+Top-plate residue at the calibration fire        0.0036     0.0009     LSB    transistors, core
+Top plates, lowest voltage over a run            0.127      0.130      V      transistors
+Top plates, highest voltage over a run           1.766      1.675      V      transistors
+Top-plate driver and switches, oxide over VDDA   1.049      1.038             transistors, core
 ================================================ ========== ========== ====== ==================
 
 5. Frame timing
@@ -244,7 +246,7 @@ correction through the power-down.
 
 When EN rises, BIAS_EN rises on the first clock edge that sees it, and that
 edge starts the first frame. The bias reaches 5 percent of its current in at
-most 85 ns (section 4), and the bias-good count of 16 periods (128 ns) covers
+most 87 ns (section 4), and the bias-good count of 16 periods (128 ns) covers
 that with margin. Packets wait for the count, so the held correction does not
 walk while the preamplifier gain is still low, and READY and DVALID rise
 after it. The first DVALID comes 0.18 us after EN.
@@ -273,8 +275,8 @@ The mode changes below were each run once on the whole converter at tt
 (``signoff sim mk/modes.toml modes_pins`` and ``modes_ramp`` with
 ``--corner tt``, started 2026-12-21 at 06:51), with the previous control,
 whose bias-good count was 64 periods and whose READY waited for 128
-single-packet decisions after a reset. They have not been run again with the
-present control, and their wake times are read from the codes after EN, not
+single-packet decisions after a reset, and with the previous preamplifier.
+They have not been run again with the present control or preamplifier, and their wake times are read from the codes after EN, not
 from DVALID. The clock-stop cases also run in the Icarus testbench of the
 present control, which checks READY after the bias-good count and the 40
 decisions. The current held in reset after the
@@ -305,7 +307,8 @@ and reads wrong. It is never marked by DVALID.
 The plot shows DOUT and the VDDA current around a wake with a held
 correction at tt, from the burst testbench (transistors, extracted slices,
 burst run of ``make plots`` on 2026-12-21, after the top-plate switch
-change). The input sits at code 127, and the one wrong code is the
+change, with the previous control and preamplifier; it has not been remade
+since). The input sits at code 127, and the one wrong code is the
 conversion that was sampled as BIAS_EN rose.
 
 .. image:: wake_up.png
@@ -329,36 +332,45 @@ integrator nears the packet references, so the loop settles to within one
 step of the offset and then dithers about it.
 
 The calibration figures are listed below. Transistor figures come from the
-extracted slice. The offset after calibration is the model's, fed at each
-mismatch sample by runs of that sample's extracted slice and its schematic
-preamplifier and comparator.
+extracted slice. The offset after calibration is read at the step-a
+decision that follows the sampling edge, not at the calibration fire: it
+is the model's fire residual, fed at each mismatch sample by runs of that
+sample's extracted slice and its schematic preamplifier and comparator,
+plus the shift between the fire and a step-a decision after a 125 mV, 1 ns
+swing of the top plates, measured on the same slice (design note 4.6). The
+step-a offset on the whole core is read by the decision bench after 128
+decisions from reset, with the input on each comparator's step-a threshold
+and one comparator with 15 mV forced.
 
-============================================= ======== ======== ======== ====== =======================
-Quantity                                      tt       ss       ff       Unit   Source
-============================================= ======== ======== ======== ====== =======================
-Correction range, smaller direction           47.8     36.9     58.9     mV     extracted slice
-Step per decision at reset, input-referred    473      468      497      uV     block runs
-Decisions from reset to correct 20 mV         47       44       46       count  extracted slice
-Same, model                                   52       54       48       count  model
-Offset left after 128 decisions, 20 mV forced 0.40     0.75     0.44     mV     extracted slice
-Same, model                                   0.50     0.57     0.70     mV     model
-Offset after 128 decisions, worst of 10       1.08     1.04     0.80     mV     model on block runs
-samples
-Drift of the held correction, 100 us at 85 C  0.0064   0.0008   0.0040   mV     extracted slice
-============================================= ======== ======== ======== ====== =======================
+================================================ ======== ======== ======== ====== ===========================
+Quantity                                         tt       ss       ff       Unit   Source
+================================================ ======== ======== ======== ====== ===========================
+Correction range, smaller direction              36.9     28.5     46.0     mV     extracted slice
+Step per decision at reset, input-referred       415      414      432      uV     block runs
+Decisions from reset to correct 20 mV            31       29       30       count  extracted slice
+Same, model                                      32       32       32       count  model
+Offset left at READY, 20 mV forced               0.14     0.09     0.17     mV     extracted slice
+Same, model                                      0.13     0.13     0.23     mV     model
+Shift from the fire to step a, over 10 samples   -0.17    -0.16    -0.27    mV     extracted slice
+                                                 to 0.11  to 0.01  to 0.25
+Offset at step a, worst of 10 samples            0.75     0.67     0.79     mV     model on block runs
+Step-a offset, whole core, worst of 2 samples    0.45     0.29     0.22     mV     core, extracted slices
+Drift of the held correction, 100 us at 85 C     0.0017   0.0060   0.0047   mV     extracted slice
+================================================ ======== ======== ======== ====== ===========================
 
 The row limits are 20 mV of range, 128 decisions, 2 mV of offset left and
-3 mV of drift. All are from the clean-clone run of 2026-12-21 at 05:30. The
-calibration testbenches scale their ramps by an assumed top-plate share that
-now matches their fixture's own within 3 percent, where it was 12 to 17
-percent off before the top-plate switch change (design note 2.7), so
-figures from before that change are not directly comparable. The
-transistor closed loop of the offset record (``make calibration-sweep``)
-read at most 0.64, 0.56 and 0.53 mV at tt, ss and ff in the clean-clone run
-of 2026-12-20 at 18:49, when CI still ran it, with the previous top-plate
-switch and the previous share; it has not been run since. The model's
-offset includes one draw of its comparator noise, which is pessimistic
-(section 9), so it reads higher than the transistor loop.
+3 mV of drift. The figures are from the clean-clone run of 2026-12-22 at
+06:42, except the whole-core step-a offsets at tt and ff, which come from
+the runs of ``make decision-sweep`` on 2026-12-22 (the ss figure is the CI
+row). The first 32 decisions after a reset are coarse, two packets each, so
+the decisions to 20 mV are not comparable with figures from before that
+change. The transistor closed loop of the offset record (``make
+calibration-sweep``) read at most 0.64, 0.56 and 0.53 mV at the fire at
+tt, ss and ff in the clean-clone run of 2026-12-20 at 18:49, with the
+previous top-plate switch and preamplifier; it has not been run since. The
+model's offset includes one draw of its comparator noise, which is
+pessimistic (section 9). The plot below comes from ``make records`` with
+the previous preamplifier (section 9).
 
 .. image:: model_calibration.png
    :alt: Calibration from reset with 20 mV forced, model
@@ -371,7 +383,9 @@ five latches and the integrator) is drawn by ``layout/cicar_slice.py`` and
 built by ``make layout``. The main and auxiliary input pairs are
 common-centroid, the load and degeneration resistors are interdigitated with
 dummies, and each integrator capacitor is interleaved with its mirror and
-surrounded by dummy units. The slice is DRC- and LVS-clean, and every
+surrounded by dummy units. The row of preamplifier loads is turned over
+above the comparator, so that the load heads, the comparator gates and the
+two output trunks share one short channel. The slice is DRC- and LVS-clean, and every
 sign-off run simulates the three slices from its extracted netlist. The
 other blocks are simulated from their schematics with estimated wire loads.
 
@@ -385,8 +399,8 @@ The table below gives the areas.
 =================================== ============== =========================
 Part                                Area           Source
 =================================== ============== =========================
-Quantizer slice                     39,568 um2     drawn, 206.1 x 192.0 um
-Three slices                        118,704 um2    drawn
+Quantizer slice                     37,793 um2     drawn, 206.1 x 183.4 um
+Three slices                        113,379 um2    drawn
 Control, standard cells             4,695 um2      routed, 416 logic cells
 Control, die of the flow run        7,573 um2      routed, 87.0 x 87.0 um
 =================================== ============== =========================
@@ -409,7 +423,7 @@ sampling instant. Raw offsets of the 20 mismatch draws have the input pair's
 Pelgrom sigma (3.64 mV).
 
 The block runs at each corner give the parameters below (model bench in
-the clean-clone run of 2026-12-21 at 05:30). Noise from .noise is an
+the clean-clone run of 2026-12-22 at 06:42). Noise from .noise is an
 estimate, because ngspice has no periodic noise analysis and its devices
 are silent in transient runs. The comparator
 estimate is taken at the balanced operating point during evaluation and is
@@ -421,24 +435,25 @@ Parameter                                        tt       ss       ff       Unit
 ================================================ ======== ======== ======== ====== ========================
 Y-node parasitic of each C-net side              9.55     9.94     9.15     fF     AC runs, schematic C-net
 X-node parasitic of each C-net side              15.1     15.4     15.1     fF     AC runs, schematic C-net
-Preamplifier gain                                5.71     5.72     5.70            schematic preamplifier
-Preamplifier output time constant                0.138    0.160    0.116    ns     schematic preamplifier
-Aux correction at the integrator ends            +-44     +-32     +-57     mV     schematic preamplifier
-Raw slice offset, nominal devices                -1.01    -1.07    -0.95    mV     extracted slice
+Preamplifier gain                                6.63     6.58     6.53            schematic preamplifier
+Preamplifier output time constant                0.104    0.121    0.084    ns     schematic preamplifier
+Aux correction at the integrator ends            +-35     +-27     +-45     mV     schematic preamplifier
+Raw slice offset, nominal devices                -0.95    -1.01    -1.84    mV     extracted slice
 Hysteresis (below the 2.4 mV ramp resolution)    0        0        0        mV     extracted slice
-Preamplifier noise at the slice input            519      422      606      uV rms .noise estimate
-Comparator noise at the slice input              403      777      280      uV rms .noise estimate
+Preamplifier noise at the slice input            353      287      414      uV rms .noise estimate
+Comparator noise at the slice input              347      676      244      uV rms .noise estimate
 kT/C at the input                                191      153      230      uV rms model, from the
                                                                                    C-net capacitances
 ================================================ ======== ======== ======== ====== ========================
 
 The preamplifier noise is integrated from 1 MHz to 20 GHz at its output and
-divided by its gain. The poly load resistors give 6.7 to 7.9 percent of that
+divided by its gain. The poly load resistors give 6.1 to 7.7 percent of that
 output noise, and the block run fails if they give none.
 
 The model's figures follow. SNDR at fs/10 is the worst of 20 mismatch draws
-(model bench). The long records come from ``make records`` (started
-2026-12-21 at 06:50), with one mismatch draw for the spectrum and for SNDR
+(model bench, run of 2026-12-22 at 06:42). The long records come from
+``make records`` (started 2026-12-21 at 06:50, with the previous
+preamplifier, not run since), with one mismatch draw for the spectrum and for SNDR
 against frequency, and the worst of 20 draws for DNL and INL from the code
 density of 32,768 conversions. The model holds no track bandwidth and no
 switch nonlinearity, so its SNDR does not fall with input frequency. The
@@ -447,7 +462,7 @@ transistor sine record at 7/64 fs (section 4) carries those effects.
 =================================================== ======== ======== ======== ====== =================
 Figure                                              tt       ss       ff       Unit   Source
 =================================================== ======== ======== ======== ====== =================
-SNDR near fs/10 (103/1024 fs), worst of 20 draws    48.33    47.80    48.20    dB     model bench
+SNDR near fs/10 (103/1024 fs), worst of 20 draws    48.70    48.16    48.72    dB     model bench
 SNDR, 8,192 conversions at 821/8192 fs, draw 1      48.48    48.04    48.41    dB     make records
 ENOB of the same record                             7.76     7.69     7.75     bit    make records
 DNL, worst of 20 draws                              0.27     0.32     0.29     LSB    make records
@@ -466,7 +481,5 @@ code, so about 0.09 LSB of each DNL figure is counting noise.
 
 The model and the transistors are compared on the sixteen DC levels of the
 dc_levels testbench at each corner, where the model converts the same
-sampled inputs with that corner's block parameters. They agree exactly at
-tt and ff. At ss the transistors read levels 63 and 127 one code high and
-the model reads them at their ideal codes, a worst difference of one code
-(clean-clone run of 2026-12-21 at 05:30).
+sampled inputs with that corner's block parameters. Both read every level
+at its ideal code at tt, ss and ff (clean-clone run of 2026-12-22 at 06:42).

@@ -141,8 +141,8 @@ from a kit buf_2 rose in 2.5 ns through the slices' extracted wiring and fell
 before the latches had cleared, so their hold loops set them again before
 ARM_a. CLR, CLRC and PDMP are now driven by buf_8.
 
-1.9 Drawn slices at ss (open)
------------------------------
+1.9 Drawn slices at ss
+----------------------
 
 With the slices simulated from their extracted layout, the ss settle bench
 read four cases one code high (63.5, 127.9, 143.9 and 131.9 LSB) against one
@@ -153,8 +153,11 @@ the top-plate swing of the sampling edge into the step-a decision and moved
 its threshold down by up to 4 mV, with the loop settled as well as before
 bias-good (note 4.6). Both rows stayed within their one-code limits. The
 sine record at tt read two step-latch edges outside their arm windows
-(latch_strays, not bound), which the schematic slices never showed. Those
-edges have not been traced further.
+(latch_strays, not bound), which the schematic slices never showed. With
+the faster preamplifier of note 4.6, dc_levels reads every level exact at
+tt, ss and ff, the settle bench reads 1, 2 and 1 near-tie cases one code
+off, and the sine record and dc_levels read no stray latch edge (clean-clone
+run of 2026-12-22 at 06:42).
 
 1.10 Solver options and the rate (open)
 --------------------------------------
@@ -560,14 +563,26 @@ most 0.29, 0.45 and 0.22 mV at ss, tt and ff over two samples each, with
 every fire residual within 0.44 mV (`signoff sim signoff/cicar.toml
 decision --corner C --samples 2`, the runs of `make decision-sweep`, about
 56 CPU-minutes each on 8 cores loaded with 9 simulations). The
-preamplifiers draw about twice their previous power.
+preamplifiers draw 0.916 mW against 0.431 mW before, and the active power
+is 1.935 mW at tt (sine run of the clean-clone run of 2026-12-22 at 06:42).
+Settling timed from the LATCH edge at ss fell from about 5.61 ns (5.553 ns
+from the ARM line, which follows LATCH by about 57 ps) to 5.467 ns (settle
+bench).
 
 The calibration model now carries the difference as well. A slice block run
 measures the trip at the fire and at a step-a decision that follows a
 125 mV, 1 ns swing of the top plates (conversion_shift in
 python/cicar/blockruns.py), and offset_cal is the model's fire residual
 plus that shift. Its decks need time steps of 50 ps or less: with 1 ns steps
-the shift at ss moved by up to 1 mV.
+the shift at ss moved by up to 1 mV. In the clean-clone run of 2026-12-22 at
+06:42 the shifts over 10 samples lay within -0.17 to 0.11, -0.16 to 0.01
+and -0.27 to 0.25 mV at tt, ss and ff, and offset_cal read at most 0.75,
+0.67 and 0.79 mV.
+
+The planted fault of a step-latch driver at a tenth of its drive, which the
+settle bench caught at ss with code error 16 through the slower
+preamplifier, now reads code error 1 there and is no longer caught; it is
+listed in signoff/pending.
 
 5. Crossed corners
 ==================

@@ -281,7 +281,7 @@ below gives each finding and the run that now covers it.
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a
 copy. The table gives the figure each one read in the clean-clone run of
-2026-12-20 at 23:21, where all four were caught.
+2026-12-22 at 06:42, where three of the four were caught.
 
 .. list-table:: Planted faults and their figures
    :header-rows: 1
@@ -294,19 +294,25 @@ copy. The table gives the figure each one read in the clean-clone run of
    * - weak_latch_driver
      - the two drivers after step latch (2, a) at a tenth of their drive
      - settle_codes
-     - code error 16 and settling 5.74 ns at ss
+     - not caught: code error 1 and settling 5.708 ns at ss (7.972 ns
+       from the LATCH edge), listed in signoff/pending
    * - double_bridge
      - both bridge capacitors of the C-net given m=2
      - sndr_model
-     - 31.1, 30.8 and 30.9 dB at tt, ss and ff (model)
+     - 30.8, 30.8 and 30.9 dB at tt, ss and ff (model)
    * - swap_cur_groups
      - two CUR groups swapped in the control
      - logic_bench
-     - 4,691 failures
+     - 2,027 failures
    * - lvs_unequal_loads
      - slice load resistors of unequal length in the layout
      - lvs
      - LVS mismatch
+
+With the slower preamplifier before row F4, weak_latch_driver read code
+error 16 at ss (clean-clone run of 2026-12-20 at 23:21). The settling row
+times from the first step-latch output, so it does not catch the fault
+either.
 
 6. Review of the built converter
 ================================
@@ -315,10 +321,12 @@ The converter that signed off at its three corners was read again as an
 analog design and as a verification plan, with short block runs and a
 residue run at crossed corners. The table below gives the findings that
 have been worked so far. The figures of F1 come from the clean-clone run of
-``.ci/run`` started on 2026-12-21 at 05:30 (commit 930396a), and those of F3
-and V6 from the single runs listed in the README (section 2, changes after
-that run), with the slices extracted and the other blocks from their
-schematics. The other findings of
+``.ci/run`` started on 2026-12-21 at 05:30 (commit 930396a), those of F3
+from a single sine run at tt on 2026-12-21 with the previous preamplifier,
+those of V6 from the clean-clone run of 2026-12-21 at 12:01, and those of F4
+from the decision bench at ss in the clean-clone run of 2026-12-22 at 06:42
+(commit d58b635), all with the slices extracted and the other blocks from
+their schematics. The other findings of
 that review (F2 and V1 to V5) are not worked yet.
 
 .. list-table:: Findings on the built converter

@@ -27,46 +27,64 @@ specification. The macro powers down between bursts.
 ## 2. Results
 
 The datasheet, doc/datasheet.rst, describes the macro in full. The figures
-below come from the clean-clone run of `.ci/run` started on 2026-12-21 at
-05:30 on 8 cores (commit 930396a), in which `signoff run` ended with SIGNOFF
-PASS on all three configurations in signoff/. Transistor figures come from
-runs with the three slices simulated from their extracted layout and every
-other block from its schematic, with nominal devices. Model figures come from
-the Python model, fed by block runs at the same corner. The offset row draws
-10 fixed-seed mismatch samples at each corner, and the model's SNDR row 20
-mismatch draws of its own. Items not met stand in `signoff/pending`, which
-`make test` prints.
+below come from the clean-clone run of `.ci/run` started on 2026-12-22 at
+06:42 on 8 cores (commit d58b635). In it `signoff run` ended with SIGNOFF
+PASS on signoff/cicar_slice.toml and signoff/cicar_cross.toml, and with
+SIGNOFF OPEN on signoff/cicar.toml, whose every row passed but whose planted
+fault weak_latch_driver was not caught (listed in `signoff/pending`, see
+below). Transistor figures come from runs with the three slices simulated
+from their extracted layout and every other block from its schematic, with
+nominal devices. Model figures come from the Python model, fed by block
+runs at the same corner. The offset row draws 10 fixed-seed mismatch
+samples at each corner, the decision row two at ss, and the model's SNDR
+row 20 mismatch draws of its own. Items not met stand in `signoff/pending`,
+which `make test` prints.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| sine_tt, SNDR at fin = 7/64 fs (transistors) | at least 45 dB | 49.3 dB | | | sine |
-| sndr_model, SNDR near fs/10, worst of 20 draws (model) | at least 45 dB, 47 stretch | 48.3 dB | 47.8 dB | 48.2 dB | model |
-| power_active | at most 3 mW | 1.44 mW | | | sine |
-| dc_levels, worst code error | at most 1 code | 0 | 1 | 0 | dc_levels |
-| model_agreement, model against transistors | at most 1 code | 0 | 1 | 0 | dc_levels |
-| settling, latch edge to 0.5 LSB | at most 6 ns | 2.83 ns | 3.42 ns | 2.54 ns | settle |
+| sine_tt, SNDR at fin = 7/64 fs (transistors) | at least 45 dB | 49.14 dB | | | sine |
+| sndr_model, SNDR near fs/10, worst of 20 draws (model) | at least 45 dB, 47 stretch | 48.70 dB | 48.16 dB | 48.72 dB | model |
+| power_active | at most 3 mW | 1.935 mW | | | sine |
+| dc_levels, worst code error | at most 1 code | 0 | 0 | 0 | dc_levels |
+| model_agreement, model against transistors | at most 1 code | 0 | 0 | 0 | dc_levels |
+| settling, first step-latch output to 0.5 LSB (comparator decision not included) | at most 6 ns | 2.071 ns | 3.239 ns | 2.022 ns | settle |
+| the same steps from the LATCH edge (printed, not bound) | | 3.548 ns | 5.467 ns | 3.070 ns | settle |
 | settle cases, worst code error | at most 1 code (project) | 1 | 1 | 1 | settle |
-| wakeup, EN to the first code within one code (see below) | at most 2 us, 1 us stretch | 0.122 us | 0.123 us | 0.082 us | burst |
-| power_down, VDDA current | at most 5 uA | 0.140 uA | 0.109 uA | 1.03 uA | burst |
-| power-down current of the core by block | at most 2.5 uA (project) | 0.0046 uA | 0.0011 uA | 0.877 uA | leak |
-| top-plate residue at the R1 cal fire | at most 0.05 LSB (project) | 0.0033 LSB | 0.0135 LSB | 0.0015 LSB | residue |
-| lowest top plate over the run | at least 0 V (project) | 0.126 V | 0.106 V | 0.119 V | residue |
-| highest top plate over the run | at most 1.98 V (project) | 1.674 V | 1.711 V | 1.684 V | residue |
-| lowest and highest top plate | 0 to 1.98 V (project) | 0.137 to 1.679 V | 0.137 to 1.689 V | 0.133 to 1.665 V | dc_levels |
-| top-plate driver and switch oxide over VDDA | at most 1.1 (project) | 1.030 | 1.065 | 1.038 | residue |
+| wakeup, EN to the first DVALID after which every code is within one code | at most 2 us, 1 us stretch | 0.1826 us | 0.1827 us | 0.1825 us | burst |
+| power_down, VDDA current | at most 5 uA | 0.163 uA | 0.130 uA | 1.066 uA | burst |
+| power-down current of the core by block | at most 2.5 uA (project) | 0.0046 uA | 0.0011 uA | 0.885 uA | leak |
+| bias_startup | at most 500 ns | 58.9 ns | 86.9 ns | 48.1 ns | startup |
+| offset_cal, at the step-a decision, worst of 10 samples (model on block runs) | at most 2 mV | 0.75 mV | 0.67 mV | 0.79 mV | calibration |
+| decision_offset, step-a offset after 128 decisions, worst of three comparators and two samples (whole core) | at most 2 mV (project) | | 0.294 mV | | decision |
+| droop, 100 us at 85 C | at most 3 mV | 0.0017 mV | 0.0060 mV | 0.0047 mV | droop |
+| cal_range, smaller direction | at least 20 mV | 36.9 mV | 28.5 mV | 46.0 mV | range (slice configuration) |
+| calreach, decisions to correct 20 mV (32 coarse, then fine) | at most 128 (project) | 31 | 29 | 30 | calreach |
+| calreach, offset left at READY | at most 2 mV (project) | 0.14 mV | 0.09 mV | 0.17 mV | calreach |
+| calreach, cal latch both-set fires | 0 (project) | 0 | 0 | 0 | calreach |
+| READY after RST_N, worst of four cases | at most 2 us (project) | 1.812 us | | | logic |
+| READY after a dropped correction | at most 2 us (project) | 1.799 us | | | logic |
+| top-plate residue at the R1 cal fire | at most 0.05 LSB (project) | 0.0014 LSB | 0.0075 LSB | 0.0016 LSB | residue |
+| lowest top plate over the run | at least 0 V (project) | 0.126 V | 0.097 V | 0.126 V | residue |
+| highest top plate over the run | at most 1.98 V (project) | 1.674 V | 1.725 V | 1.682 V | residue |
+| lowest and highest top plate | 0 to 1.98 V (project) | 0.137 to 1.658 V | 0.136 to 1.706 V | 0.132 to 1.662 V | dc_levels |
+| top-plate driver and switch oxide over VDDA | at most 1.1 (project) | 1.030 | 1.066 | 1.038 | residue |
 | latch both-set fires | 0 (project) | 0 | 0 | 0 | latch |
 | D1 and D0 overlaps, every latch | 0 (project) | 0 (sine, settle, burst, dc_levels) | 0 (settle, burst, dc_levels) | 0 (settle, burst, dc_levels) | whole converter |
-| cal_range, smaller direction | at least 20 mV | 47.8 mV | 36.9 mV | 58.9 mV | range (slice configuration) |
-| droop, 100 us at 85 C | at most 3 mV | 0.0064 mV | 0.0008 mV | 0.0040 mV | droop |
-| bias_startup | at most 500 ns | 58.3 ns | 84.8 ns | 47.6 ns | startup |
-| offset_cal, worst of 10 samples (model on block runs) | at most 2 mV | 1.08 mV | 1.04 mV | 0.80 mV | calibration |
-| calreach, decisions to correct 20 mV | at most 128 (project) | 47 | 44 | 46 | calreach |
-| calreach, offset left after 128 decisions | at most 2 mV (project) | 0.40 mV | 0.75 mV | 0.44 mV | calreach |
-| calreach, cal latch both-set fires | 0 (project) | 0 | 0 | 0 | calreach |
-| flow_setup, worst of slow and fast, 5 percent derate | at least 0 ns | 0.124 ns | | | flow |
-| flow_hold, worst of slow and fast, 5 percent derate | at least 0 ns | 0.123 ns | | | flow |
+| flow_setup and flow_hold, worst of slow and fast, 5 percent derate | at least 0 ns | 0.152 and 0.113 ns | | | flow |
 | flow_drc, router and antenna violations | 0 | 0 | | | flow |
 | logic testbench failures and unknown outputs | 0 | 0 and 0 | | | logic |
+
+The settling row is timed from the first step-latch output of each group,
+so it leaves out the comparator's own decision, which the step budget of
+6 ns counts. Timed from the LATCH edge, the same steps take 5.467 ns at ss,
+so the margin against 6 ns there is about 9 percent.
+
+The sine run prints power by block at tt: preamplifiers 0.916 mW,
+comparators, latches and integrators 0.304 mW, sampling chain 0.149 mW,
+capacitor drivers, done gates and clock drivers 0.489 mW and bias
+0.076 mW. The preamplifiers and the bias draw about twice their previous
+power since the preamplifier change of design note 4.6, which took the
+active power from 1.404 to 1.935 mW.
 
 The crossings of signoff/cicar_cross.toml run the residue bench and twelve
 extreme codes (0, 255, 1, 254, 2, 252, 3, 234, 63, 192, 64, 191, each frame
@@ -78,76 +96,38 @@ given below.
 |---|---|---|---|---|
 | worst code error of the twelve extreme codes | at most 1 code | 0 | 0 | dc_extremes |
 | D1 and D0 overlaps, every latch | 0 | 0 | 0 | dc_extremes |
-| top-plate residue at the R1 cal fire | at most 0.05 LSB | 0.0118 LSB | 0.0039 LSB | residue |
-| lowest top plate over the run | at least 0 V | 0.134 V (both benches) | 0.136 V (residue) | residue, dc_extremes |
-| highest top plate over the run | at most 1.98 V | 1.748 V (dc_extremes) | 1.675 V (residue) | residue, dc_extremes |
-| top-plate driver and switch oxide over VDDA | at most 1.1 | 1.043 | 1.038 | residue |
+| top-plate residue at the R1 cal fire | at most 0.05 LSB | 0.0036 LSB | 0.0009 LSB | residue |
+| lowest top plate over the run | at least 0 V | 0.127 V (dc_extremes) | 0.130 V (dc_extremes) | residue, dc_extremes |
+| highest top plate over the run | at most 1.98 V | 1.766 V (dc_extremes) | 1.675 V (residue) | residue, dc_extremes |
+| top-plate driver and switch oxide over VDDA | at most 1.1 | 1.049 | 1.038 | residue |
 
-The planted faults were each caught in that run. A bridge capacitor twice its
-size (tests/faults/double_bridge.patch) brought the model's SNDR to 30.8,
-30.8 and 30.9 dB at tt, ss and ff. A step-latch driver at a tenth of its
-size read code error 16 at ss in the settle bench (settling 5.71 ns there,
-inside the 6 ns row). Two swapped CUR groups gave 4,691 logic testbench
-failures, and unequal load resistors in the slice layout failed LVS.
+The planted faults of the same run read as follows. A bridge capacitor
+twice its size (tests/faults/double_bridge.patch) brought the model's SNDR
+to 30.8, 30.8 and 30.9 dB at tt, ss and ff, and two swapped CUR groups gave
+2,027 logic testbench failures; both were caught, and unequal load
+resistors in the slice layout failed LVS in the slice configuration. The
+two group-a latch-2 capacitor drivers at a tenth of their drive
+(tests/faults/weak_latch_driver.patch) were not caught: the settle runs read
+code error 1 at every corner, and settling of 4.149, 5.708 and 2.850 ns from
+the first step-latch output (5.592, 7.972 and 3.914 ns from the LATCH edge)
+at tt, ss and ff. The previous, slower preamplifier read code error 16 at ss
+for the same fault. The miss is listed in `signoff/pending`, which is why
+the main configuration ends SIGNOFF OPEN.
 
-The spectrum of the tt sine record is plotted below. The PNG is generated by
+The spectrum plot below is older than this run. The PNG is generated by
 `python/cicar/plots.py` (it needs matplotlib) from the codes that the sine
 bench writes (`sine_codes.txt` in its run folder); this one comes from the
 sine run at tt of the clean-clone run of 2026-12-21 at 05:30, with the
-extracted slices.
+previous control and preamplifier, which read 49.29 dB.
 
 ![Sine spectrum at tt](doc/sine_spectrum.png)
-
-### Changes after that run
-
-The control, the sampling chain and the calibration testbenches changed
-after the run above (commit 1b5dbef). The bias-good count is 16 periods
-instead of 64, the first 32 calibration decisions after a reset are coarse
-(two packets a frame) and READY follows 40 decisions, every input switch is
-sized to its capacitor, and every block of the core has its own VDDA branch.
-The clean-clone `.ci/run` of that commit, started on 2026-12-21 at 12:01 on 8
-cores, did not end green: both dc_extremes runs of signoff/cicar_cross.toml
-hit their 20-minute time-out while the machine ran other simulations beside
-CI (load about 10 on 8 cores), so that configuration ended SIGNOFF FAIL. A
-single ff_low_hot run of that bench under the same load then read every
-extreme code exact in 1,280 s (21.3 minutes). The time-out is now 40
-minutes, and CI has not been run again since. The figures
-marked CI below come from the main configuration of that run, the others from
-single `signoff sim` runs (8 cores, one corner each, extracted slices),
-except the READY delays, which come from the Icarus testbench of the
-control. A single burst run took 920 s at tt, against about 1,600 s for the
-previous 1.34 us run.
-
-| Figure | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| wake_us, EN to the first DVALID after which every code is within one code | at most 2 us, 1 us stretch | 0.1826 us | 0.1827 us | 0.1825 us | burst (CI) |
-| DVALID strobes after the wake, held correction change (integrator) | | 6, -0.10 mV | 6, -0.09 mV | 6, -0.12 mV | burst (CI) |
-| dc_levels, worst code error | at most 1 code | 0 | 1 | 0 | dc_levels (CI) |
-| settling, latch edge to 0.5 LSB | at most 6 ns | 2.771 ns | 3.435 ns | 2.532 ns | settle (CI) |
-| READY after RST_N, worst of four cases | at most 2 us (project) | 1.812 us | | | logic |
-| READY after a dropped correction | at most 2 us (project) | 1.799 us | | | logic |
-| calreach, decisions to correct 20 mV | at most 128 (project) | 24 | 21 | 24 | calreach |
-| calreach, offset left at READY | at most 2 mV (project) | 0.18 mV | 0.14 mV | 0.23 mV | calreach |
-| offset_cal, worst of 10 samples (model on block runs) | at most 2 mV | 0.91 mV | | | calibration |
-| sine_tt, SNDR | at least 45 dB | 48.81 dB | | | sine, 2,981 s |
-| power_active | at most 3 mW | 1.404 mW | | | sine |
-| flow_setup and flow_hold | at least 0 ns | 0.129 and 0.139 ns | | | flow |
-
-The sine run prints power by block at tt: preamplifiers 0.431 mW,
-comparators, latches and integrators 0.297 mW, sampling chain 0.149 mW,
-capacitor drivers, done gates and clock drivers 0.488 mW and bias 0.039 mW.
-The same deck with the previous switch and driver sizes, on the same tree,
-read 1.4465 mW with 0.1925 mW in the sampling chain and an SNDR of
-48.89 dB, so the sizing cost 0.08 dB (two codes of 64 differ, both 0.25 LSB
-above a threshold). The rest of the 0.48 dB below the 49.29 dB of the
-earlier run came with the other changes of the tree, whose record runs with
-READY high and fine background packets from 0.19 us, and it has not been
-separated further.
 
 ## 3. Records
 
 Records too long for CI are make targets. Their results, failures included,
-are recorded here and in the datasheet.
+are recorded here and in the datasheet. Every record except `make decision-sweep` ran
+before the preamplifier change of design note 4.6 and has not been run
+since, so its figures are those of the previous preamplifier.
 
 | Target | What it runs | Results |
 |---|---|---|
@@ -166,8 +146,10 @@ The quantizer slice is drawn by `layout/cicar_slice.py` and built by
 full rules), LVS and extraction, which pass in the clean-clone run, and runs
 cal_range on the extracted slice. That configuration alone holds the
 cal_range row.
-The slice is 206.1 um by 192.0 um, 39,568 um2, and the three slices take
-118,704 um2 (reported, not bound). The plot is made by
+The slice is 206.1 um by 183.4 um, 37,793 um2, and the three slices take
+113,379 um2 (reported, not bound). The row of preamplifier loads is turned
+over above the comparator, so that the load heads, the comparator gates and
+the two output trunks share one short channel. The plot is made by
 `layout/plot_slice.py` (`make layout-plot`). The conversion control, routed
 by the stock OpenROAD flow on sky130hd (`flow/run.sh`), takes 4,695 um2 of
 standard cells, 416 logic cells (92 flops) with 80 tap cells, on an
@@ -196,48 +178,50 @@ are not met yet, and parts that are not built yet, are listed in
 ## 6. Simulation budget
 
 The whole converter holds about 1,900 transistors and one instance of the
-co-simulated control. It runs at about 15 to 16.5 CPU-minutes per simulated
-microsecond at tt, against 14 in the plan (single `signoff sim` runs on an
-idle machine: settle with schematic slices, 537 CPU-seconds for 0.6 us, and
-sine with extracted slices, 2,736 CPU-seconds for 2.76 us); the
+co-simulated control. Its rate depends on the host. On the host of
+2026-12-22 the settle deck at tt (0.6 us, extracted slices) took 305 s with
+the present circuit and 311 s with commit 70118dd, before the preamplifier
+change (single `signoff sim` runs side by side on an idle machine, 8 cores),
+about 8.5 CPU-minutes per simulated microsecond, and the sine record in CI
+read 10.6, against 14 in the plan. An earlier host read 15 to 16.5 (settle
+with schematic slices, 537 CPU-seconds for 0.6 us, and sine, 2,736
+CPU-seconds for 2.76 us). The
 three attempts to cut the rate are in doc/design_notes.rst, notes 1.7 and
 1.10. `make sim` runs one dc_levels record at tt and the model on the same inputs, about 17 CPU-minutes.
 
 `.ci/run` prints its wall time and the CPU-minutes of every process it
-started. The clean-clone run started on 2026-12-21 at 05:30 on 8 cores
-(commit 930396a) took 79 minutes and 435.0 CPU-minutes. Model records
-(`make records`, at the lowest priority) ran beside it for part of that
-time, so its wall time is longer than an idle machine gives, while its
-CPU-minutes count its own processes only. The run before the top-plate
-change (2026-12-20 at 23:21, 8 cores) took 74 minutes and 421.2
-CPU-minutes. The crossing configuration added about 40 minutes of
-simulation, and dropping the range bench from the main configuration saved
-about 20. That is over the plan's 300 CPU-minute ceiling, and a 2-core
-machine would need well over its 120 minutes, so the budget stands unmet in
+started. The clean-clone run started on 2026-12-22 at 06:42 on 8 cores
+(commit d58b635), on an otherwise idle machine, took 83 minutes and 342.5
+CPU-minutes. The run of 2026-12-21 at 05:30 (commit 930396a) took 79 minutes
+and 435.0 CPU-minutes with model records running beside it on a machine
+loaded beyond its 8 cores. The runs differ in load and in content (the
+decision bench came in, and the offset record moved to block runs and the
+model), so the two totals are not a measure of one change. 342.5
+CPU-minutes is over the plan's 300 CPU-minute ceiling, and a 2-core machine
+would need well over its 120 minutes, so the budget stands unmet in
 signoff/pending with its three attempts.
 
 The table below sums the elapsed time of the simulations in each run folder
-by bench in the run of 05:30 (all corners, or all samples), from the
-`rusage` lines of the ngspice logs. The machine was loaded beyond its 8
-cores for much of the run, so these minutes read up to about 15 percent
-above CPU time. The flow, logic, leak and startup benches print no such
-line and are left out.
+by bench in the run of 06:42 (all corners, or all samples), from the
+`rusage` lines of the ngspice logs. The flow, logic, leak and startup
+benches print no such line and are left out.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| burst | 3 | 80 |
+| decision (two samples at ss) | 2 | 91 |
 | calibration (10 samples a corner, block runs and the model) | 30 | 68 |
-| dc_levels (with the model's block runs) | 3 | 67 |
-| sine | 1 | 55 |
-| droop | 3 | 36 |
-| settle | 3 | 34 |
-| planted fault weak_latch_driver (settle) | 3 | 34 |
-| dc_extremes (crossings) | 2 | 33 |
-| calreach (with the model's block runs) | 3 | 33 |
-| residue, main configuration and crossings | 5 | 13 |
-| model | 3 | 6 |
-| latch | 3 | 6 |
+| dc_levels (with the model's block runs) | 3 | 40 |
+| burst | 3 | 33 |
+| sine | 1 | 29 |
+| dc_extremes (crossings) | 2 | 18 |
+| settle | 3 | 18 |
+| planted fault weak_latch_driver (settle) | 3 | 17 |
+| calreach (with the model's block runs) | 3 | 13 |
+| droop | 3 | 10 |
+| residue, main configuration and crossings | 5 | 8 |
+| model | 3 | 7 |
 | planted fault double_bridge (model) | 3 | 6 |
+| latch | 3 | 2 |
 
 ## 7. Files
 
